@@ -1,25 +1,28 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := vernier_cell edge_capture level_shifter dac_string well_buffer bias_mirror ldo
+CONFIG := signoff/agrvernier.toml
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xschem/*.sch))
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all netlists rtl test signoff clean
+# Crossings of the trim budget: corner and extra settings for signoff sim
+CHAIN_POINTS := "tt" "slow" "slow --at temp=85" "fast --at temp=-40" "fast"
+
+.PHONY: all netlists rtl test signoff cell-chain array-corners clean
 
 all: netlists rtl
 
 netlists: $(NETLISTS)
 
-# xschem exits 0 on a missing symbol, so the netlist is checked for a subcircuit and for unresolved parts
+# xschem exits 0 on a missing symbol, so the netlist is checked for a subcircuit and for unresolved parts.
+# Netlisting runs one sheet at a time, because parallel xschem runs can exit with no netlist.
+.NOTPARALLEL: netlists
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
-		-o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
+		-o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; rm -f $@; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { cat build/xschem/$*.log; echo "no subcircuit in $@"; rm -f $@; exit 1; }
 	@! grep -qi -E 'not found|error' build/xschem/$*.log || { cat build/xschem/$*.log; rm -f $@; exit 1; }
-
-clean:
-	rm -rf build
+	@! grep -q -E '\bnet[0-9]+\b' $@ || { echo "unnamed net in $@: a pin misses its wire"; rm -f $@; exit 1; }
 
 rtl: build/rtl/vernier_encoder.vvp
 
@@ -27,8 +30,22 @@ build/rtl/vernier_encoder.vvp: rtl/vernier_encoder.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-test: rtl
+test: netlists rtl
 	python3 -m pytest -q tests
 	@for config in $(CONFIGS); do signoff run $$config | tee build/signoff.log; \
 		tail -n 1 build/signoff.log | grep -q -E '^SIGNOFF (PASS|OPEN)' || exit 1; done
 	@echo "PENDING"; cat signoff/pending
+
+signoff: netlists rtl
+	signoff run $(CONFIG)
+
+# step at codes 0, 7 and 15 on a short chain of cells, at tt and the four crossings of ss and ff with -40 and 85 C
+cell-chain: netlists
+	@for point in $(CHAIN_POINTS); do signoff sim $(CONFIG) cell_chain --corner $$point || exit 1; done
+
+# T1 and the arrival difference at cell 1 against the pin interval, at each corner
+array-corners: netlists
+	@for corner in tt slow fast; do signoff sim $(CONFIG) array --corner $$corner || exit 1; done
+
+clean:
+	rm -rf build
