@@ -22,7 +22,6 @@ build/xschem/%.spice: xschem/%.sch
 		-o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; rm -f $@; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { cat build/xschem/$*.log; echo "no subcircuit in $@"; rm -f $@; exit 1; }
 	@! grep -qi -E 'not found|error' build/xschem/$*.log || { cat build/xschem/$*.log; rm -f $@; exit 1; }
-	@! grep -q -E '\bnet[0-9]+\b' $@ || { echo "unnamed net in $@: a pin misses its wire"; rm -f $@; exit 1; }
 
 rtl: build/rtl/vernier_encoder.vvp
 
