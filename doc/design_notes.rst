@@ -11,3 +11,29 @@ common 1.3 ps offset, against three or four in the plan. The cause is the bisect
 plus and minus the reach. The fix, not yet made, is to take the common offset from one threshold and
 then confirm each other threshold with two conversions at the predicted value plus and minus half the
 resolution.
+
+Well-buffer follower error
+--------------------------
+
+The five-transistor follower's systematic error came out near 23 mV at the slow corner on the first
+sizing, against a 4 mV budget. The cause is the sg13_lv NMOS pair's low gm/gds (about 45 to 70 even at
+long L, set by DIBL) together with a mirror diode node that sits far from the output. A 4u/16u input
+pair and an 80u/2u weak-inversion PMOS load brought it to 7.1 mV at slow (code 0) and 8.3 mV at fast
+(code 15), and 1.6 and 4.0 mV at tt (bias bench, schematic). Meeting 4 mV would need a cascoded pair or
+more gain, which is no longer a five-transistor OTA. The larger errors pull the range ends inward, so
+fbb_low and fbb_high still hold with margin, and the cost is up to about 0.5 LSB of trim span at one end.
+
+Mirror scaling by width
+-----------------------
+
+A single 8u/2u finger mirrored 7.2 times the 2u/2u diode instead of 4 times, because of the
+narrow-width effect. Every mirror of nbias is therefore built from 2u fingers (ng) or repeated copies of
+the unit device.
+
+Well-bias mismatch
+------------------
+
+The bias bench was run once with 100 fixed-seed mismatch samples at tt, outside CI
+(`signoff sim signoff/agrvernier.toml bias --corner tt --samples 100 -j 2`, schematic):
+fbb_low 63.8 to 69.3 mV and fbb_high 318.1 to 323.9 mV, each with a sigma near 1.05 mV, so 3 sigma
+is about 3.2 mV against the 8 mV offset budget.

@@ -1,0 +1,153 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+N 140 -260 180 -260 {lab=vdd}
+N 180 -260 420 -260 {lab=vdd}
+N 420 -260 620 -260 {lab=vdd}
+N 620 -260 780 -260 {lab=vdd}
+N 180 -230 180 -260 {lab=vdd}
+N 420 -230 420 -260 {lab=vdd}
+N 620 -230 620 -260 {lab=vdd}
+N 780 -230 780 -260 {lab=vdd}
+N 180 -200 160 -200 {lab=vdd}
+N 420 -200 440 -200 {lab=vdd}
+N 620 -200 640 -200 {lab=vdd}
+N 780 -200 800 -200 {lab=vdd}
+N 220 -200 300 -200 {lab=mirror}
+N 300 -200 380 -200 {lab=mirror}
+N 300 -200 300 -140 {lab=mirror}
+N 180 -170 180 -140 {lab=mirror}
+N 180 -140 240 -140 {lab=mirror}
+N 240 -140 300 -140 {lab=mirror}
+N 180 -140 180 -30 {lab=mirror}
+N 420 -170 420 -100 {lab=gate}
+N 420 -100 420 -30 {lab=gate}
+N 420 -100 500 -100 {lab=gate}
+N 500 -100 620 -100 {lab=gate}
+N 620 -170 620 -100 {lab=gate}
+N 620 -100 700 -100 {lab=gate}
+N 700 -100 700 -200 {lab=gate}
+N 700 -200 740 -200 {lab=gate}
+N 540 -200 580 -200 {lab=en}
+N 40 0 140 0 {lab=fb_in}
+N 360 0 380 0 {lab=vref}
+N 180 0 200 0 {lab=vss}
+N 420 0 440 0 {lab=vss}
+N 180 30 180 80 {lab=tail}
+N 420 30 420 80 {lab=tail}
+N 180 80 240 80 {lab=tail}
+N 240 80 300 80 {lab=tail}
+N 300 80 420 80 {lab=tail}
+N 300 80 300 120 {lab=tail}
+N 40 150 260 150 {lab=nbias}
+N 300 150 320 150 {lab=vss}
+N 300 180 300 220 {lab=vss}
+N 780 -170 780 -60 {lab=rail}
+N 780 -60 880 -60 {lab=rail}
+N 880 -60 880 -30 {lab=rail}
+N 880 -60 1080 -60 {lab=rail}
+N 1080 -60 1250 -60 {lab=rail}
+N 1250 -60 1420 -60 {lab=rail}
+N 1420 -60 1590 -60 {lab=rail}
+N 1590 -60 1760 -60 {lab=rail}
+N 1760 -60 1860 -60 {lab=rail}
+N 880 30 880 60 {lab=fb_tap}
+N 880 60 880 90 {lab=fb_tap}
+N 880 60 960 60 {lab=fb_tap}
+N 880 150 880 190 {lab=vss}
+N 1080 -60 1080 -90 {lab=rail}
+N 1250 -60 1250 -90 {lab=rail}
+N 1420 -60 1420 -90 {lab=rail}
+N 1590 -60 1590 -90 {lab=rail}
+N 1080 -150 1080 -180 {lab=vss}
+N 1250 -150 1250 -180 {lab=vss}
+N 1420 -150 1420 -180 {lab=vss}
+N 1590 -150 1590 -180 {lab=vss}
+N 1080 -180 1250 -180 {lab=vss}
+N 1250 -180 1420 -180 {lab=vss}
+N 1420 -180 1590 -180 {lab=vss}
+N 1590 -180 1680 -180 {lab=vss}
+N 1080 -60 1080 -30 {lab=rail}
+N 1250 -60 1250 -30 {lab=rail}
+N 1420 -60 1420 -30 {lab=rail}
+N 1590 -60 1590 -30 {lab=rail}
+N 1760 -60 1760 -30 {lab=rail}
+N 1080 30 1080 60 {lab=vss}
+N 1250 30 1250 60 {lab=vss}
+N 1420 30 1420 60 {lab=vss}
+N 1590 30 1590 60 {lab=vss}
+N 1760 30 1760 60 {lab=vss}
+N 1080 60 1250 60 {lab=vss}
+N 1250 60 1420 60 {lab=vss}
+N 1420 60 1590 60 {lab=vss}
+N 1590 60 1760 60 {lab=vss}
+N 1760 60 1860 60 {lab=vss}
+C {iopin.sym} 40 280 0 1 {name=p1 lab=vdd}
+C {iopin.sym} 40 320 0 1 {name=p2 lab=vss}
+C {ipin.sym} 40 -120 0 0 {name=p3 lab=en}
+C {ipin.sym} 40 150 0 0 {name=p4 lab=nbias}
+C {ipin.sym} 40 -60 0 0 {name=p5 lab=vref}
+C {opin.sym} 960 60 0 0 {name=p6 lab=fb_tap}
+C {ipin.sym} 40 0 0 0 {name=p7 lab=fb_in}
+C {opin.sym} 1860 -60 0 0 {name=p8 lab=rail}
+T {OTA} 120 -380 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 1 {name=M1 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=M2 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M1, M2 16u/0.13u: Vsg at 10 uA equals the pass
+device's at about 35 uA, so the rail sits mid-band
+over the load; short L holds the output near 60 kohm} 120 -340 0 0 0.2 0.2 {}
+C {lab_wire.sym} 240 -140 0 0 {name=l14 sig_type=std_logic lab=mirror}
+C {lab_wire.sym} 500 -100 0 0 {name=l15 sig_type=std_logic lab=gate}
+C {lab_wire.sym} 240 80 0 0 {name=l16 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 140 -260 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 160 -200 0 0 {name=l2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 440 -200 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 0 0 0 {name=M3 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M4 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M3, M4 5u/0.5u: gain near 10 from 10 uA each,
+little drain capacitance on the gate node;
+wide enough to leave the tail 0.1 V at 1.08 V, -40 C} 480 60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 200 0 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 440 0 0 1 {name=l5 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 360 0 0 0 {name=l6 sig_type=std_logic lab=vref}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 150 0 0 {name=M5 l=2u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M5 20 fingers of 2u/2u: 20 uA from the 1 uA diode} 390 190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 150 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 300 220 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M6: en low ties
+the pass gate to vdd} 500 -330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 540 -200 0 0 {name=l9 sig_type=std_logic lab=en}
+C {lab_pin.sym} 640 -200 0 1 {name=l10 sig_type=std_logic lab=vdd}
+T {PASS DEVICE} 720 -380 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -200 0 0 {name=M7 l=0.13u w=56u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M7 56u/0.13u, W/L 430: in regulation at 80 mV dropout
+with 60 uA at ss, 85 C, 1.08 V (gm/gds 4 there); a wider
+device adds gate load and no rejection at this length} 720 -350 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 -200 0 1 {name=l11 sig_type=std_logic lab=vdd}
+T {DIVIDER} 840 -140 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 880 0 0 0 {name=R1 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 880 120 0 0 {name=R2 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R1, R2 50 kohm each: rail/2 on fb_tap,
+10 uA of minimum load} 900 220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 880 190 0 1 {name=l12 sig_type=std_logic lab=vss}
+T {DECOUPLING} 1060 -300 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 1080 -120 0 0 {name=C1 model=cap_cmim w=68e-6 l=68e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1250 -120 0 0 {name=C2 model=cap_cmim w=68e-6 l=68e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1420 -120 0 0 {name=C3 model=cap_cmim w=68e-6 l=68e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1590 -120 0 0 {name=C4 model=cap_cmim w=68e-6 l=68e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1680 -180 0 1 {name=l17 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1080 0 2 0 {name=C5 model=cap_cmim w=68e-6 l=68e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1250 0 2 0 {name=C6 model=cap_cmim w=68e-6 l=68e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1420 0 2 0 {name=C7 model=cap_cmim w=68e-6 l=68e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1590 0 2 0 {name=C8 model=cap_cmim w=68e-6 l=68e-6 m=1 spiceprefix=X}
+T {C1 to C8 68u x 68u, 37,000 um2: 50 pF at the low cap corner;
+one device may hold at most 5625 um2. Bottom plates (c1) on
+the rail, so their load on the substrate lands there} 1060 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1760 0 0 0 {name=C9 model=cparasitic C=300f spiceprefix=X}
+T {C9: bottom plates to substrate,
+estimate 8 aF/um2} 1740 100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1860 60 0 1 {name=l13 sig_type=std_logic lab=vss}
