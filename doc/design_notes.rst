@@ -37,3 +37,11 @@ The bias bench was run once with 100 fixed-seed mismatch samples at tt, outside 
 (`signoff sim signoff/agrvernier.toml bias --corner tt --samples 100 -j 2`, schematic):
 fbb_low 63.8 to 69.3 mV and fbb_high 318.1 to 323.9 mV, each with a sigma near 1.05 mV, so 3 sigma
 is about 3.2 mV against the 8 mV offset budget.
+
+Start-up bench time step
+------------------------
+
+The startup bench runs 62 us of the whole channel with the array idle. Its 20 ns maximum time step was
+checked against a 5 ns one on the same deck at tt: settle_us 2.3456 and 2.3883 against 2.3464 and
+2.3887, fbb_peak_mv 322.48 in both. The PWL corners of the enable, code and supply edges are
+breakpoints, so the edges stay resolved at the coarser step.

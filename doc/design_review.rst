@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work. The findings and the runs that will cover them are below.
-None of the covering runs has been made yet, because the channel is not built.
+The plan was reviewed before design work, and again after the first schematics of vernier_cell,
+edge_capture and level_shifter had been simulated. Each finding is kept below with the run that covers
+it. A status of open means that the covering run does not exist yet or does not pass.
 
 .. list-table::
    :header-rows: 1
@@ -84,4 +85,72 @@ None of the covering runs has been made yet, because the channel is not built.
      - A clear pulse just before start leaves the rail drooped when the conversion starts.
      - A minimum clear width and clear-to-start time, with the measured conversion preceded by a full-scale one at those minimums.
      - channel, sweep and supply_step benches (the deck builder runs the prelude at 20 ns and 100 ns)
+     - open
+   * - SR1
+     - serious
+     - On a chain of five first-cut cells the step spread 2.4 times across corners at a fixed code, and
+       the trim span step(code 0)/step(code 15) was 1.9 to 2.5, so code 0 gave only 6.54 ps at ff/85 C
+       and code 15 still 8.23 ps at ss/-40 C.
+     - The step tracks the stage delay as a ratio. The body-biased pull-up carries most of the slow
+       delay, the tt step sits at code 7 or 8, and the span is at least 2.5 at every corner.
+     - make cell-chain (tt and the four crossings), recorded in the design notes; trim bench
+     - open
+   * - SR2
+     - serious
+     - With taps on unequally loaded inner nodes and a first stage that has almost no step, cell 1's
+       arbiter saw 71 ps for a 60 ps interval at the pins, so T1 sat near -11 ps and code 0 vanished.
+     - Taps at the stage outputs with equal loads on both lines, dummy cells at each line start and
+       end.
+     - make array-corners (T1 and cell 1's arrival difference at three corners)
+     - open
+   * - SR3
+     - serious
+     - A 2 ps maximum time step made one 112 ns conversion cost 329 s of CPU against 15 s at 50 ps,
+       with the same bits.
+     - The maximum step of each transient bench is set by an accuracy check on one figure at two
+       settings.
+     - the accuracy checks recorded in the design notes; CPU per bench from the CI log
+     - open
+   * - SR4
+     - moderate
+     - The test target built the RTL but not the xschem netlists, so benches could read missing or
+       stale netlists.
+     - make test builds every netlist and the RTL before the tests and the sign-off run.
+     - .ci/run on a clean clone
+     - fixed
+   * - SR5
+     - serious
+     - A clear pulse from 995 to 998 ns with start at 1000 ns meets the 200 ns cycle, but leaves the
+       rail 30 to 60 mV low at start, about 0.75 to 1.5 LSB at full scale.
+     - clear stays high for at least 20 ns, and start and stop rise no sooner than 100 ns after clear
+       rose. The channel, sweep and supply_step benches run a full-scale conversion at both minimums.
+     - channel, sweep and supply_step benches (not built); the deck builder holds both minimums
+     - open
+   * - RV1
+     - serious
+     - Two spare codes at each end with tt at code 7 or 8 leave room for a corner spread of only 1.58,
+       while a step that tracks the stage delay still spreads about 1.7.
+     - The budget is a span of at least 2.5 at every corner and a corner spread of at most about 1.7,
+       with the locked rows ahead of the spare codes.
+     - make cell-chain; trim bench
+     - open
+   * - RV2
+     - serious
+     - With taps on the inner nodes cell k has seen k-1 steps and half of stage k, so T1 falls near 0 to
+       3 ps and codes 0 to 7 read one high at the code centres.
+     - Taps after the body-biased transition, at the stage outputs, so that T1 lies near 1 LSB.
+     - make array-corners; sweep and channel benches
+     - open
+   * - RV3
+     - serious
+     - At 15 s a 112 ns run the conversion benches alone would need about 130 CPU-minutes.
+     - Conversions of about 10 ns from the operating point, the shortest timing once per corner and
+       bench, thresholds from tap-arrival differences confirmed by a conversion on either side.
+     - one timed whole-channel conversion and the CI log (not built)
+     - open
+   * - RV4
+     - moderate
+     - The start-up rows need the LDO, the bias DAC and the array together.
+     - The startup bench runs once every leaf exists, on the whole channel.
+     - startup bench
      - open
