@@ -45,3 +45,35 @@ The startup bench runs 62 us of the whole channel with the array idle. Its 20 ns
 checked against a 5 ns one on the same deck at tt: settle_us 2.3456 and 2.3883 against 2.3464 and
 2.3887, fbb_peak_mv 322.48 in both. The PWL corners of the enable, code and supply edges are
 breakpoints, so the edges stay resolved at the coarser step.
+
+LDO rejection at ss/85 C
+------------------------
+
+At ss/85 C, 1.08 V and 50 uA the rejection at 10 MHz is 24.3 dB, against the 26 dB design target and
+the 20 dB limit. The pass device has about 93 mV across it there, below the model's saturation voltage
+of about 0.15 V, so its gm/gds is only 4.3. At minimum length that output conductance does not fall
+with width. Three attempts were recorded: W of 72u and 90u (23.5 and 22.3 dB), L of 0.15u and 0.18u at
+the same W/L (23.0 and 20.9 dB), and W of 44u and 36u (24.6 and 24.7 dB, with less margin). The
+56u/0.13u device (W/L 430) is kept. A larger pass device lowered both the margin and the rejection,
+because it added gate capacitance without lowering the output conductance.
+
+LDO error amplifier gain
+------------------------
+
+The five-transistor OTA gives about 64 kohm and a gain near 10.5 at tt, against 50 kohm and a gain
+near 8 in the plan. Shorter inputs and narrower loads did not take it below about 60 kohm. The margin is
+still 57 deg or more at every corner and load (ff/-40 C, 50 uA is the lowest), so the sizes stand.
+
+Rail offset from mismatch
+-------------------------
+
+A scratch run of 40 mismatch seeds at tt and 10 uA gave a rail sigma of 9.1 mV (0.984 to 1.020 V), so
+3 sigma is about 27 mV, past the 2.5% that the well-bias budget assumes. The minimum-length mirror loads
+and the 2.5 um^2 input pair set it. No row holds the rail over mismatch yet, so the case is listed.
+
+Rail overshoot at enable
+------------------------
+
+The rail peaks at 1.12 V at tt and 1.22 V at fast about 60 ns after en rises, because the OTA pulls the
+pass gate up slowly and only the divider drains the rail. It settles well inside the 10 us allowed
+(startup bench: 2.1 to 2.7 us to 1% of the rail and 5 mV of the well bias).

@@ -36,25 +36,27 @@ it. A status of open means that the covering run does not exist yet or does not 
      - serious
      - A high-gain OTA leaves the LDO with about 8 degrees of margin, and a pass device in triode loses rejection.
      - Low-gain single-stage OTA, saturated pass device.
-     - ldo_ac and psrr at three loads and every corner
-     - open
+     - ldo_ac and psrr at three loads and every corner: margin 57 to 88 deg, rejection 24 to 44 dB
+       (schematic, runs at tt, slow, fast, ss/85 C and ff/-40 C)
+     - closed on the schematic
    * - DR5
      - serious
      - Code 15 can pass 350 mV of forward bias.
      - 65 to 325 mV range, rail held to 2.5%, large follower input devices.
-     - bias bench at every corner, one mismatch run
-     - open
+     - bias bench at every corner (fbb 61.5 to 325 mV); 100 mismatch samples at tt, sigma near 1 mV
+     - closed on the schematic
    * - DR6
      - serious
      - With en low the well rides below ground on its capacitor.
      - A PMOS ties the well to the rail while en is low.
-     - startup bench
-     - open
+     - startup bench: the well never went below 0 V (nwell_min_v) at tt, slow and fast
+     - closed on the schematic
    * - DR7
      - moderate
      - The pass device drops out at ss, 85 C, 1.08 V.
      - The pass device is sized at that crossing.
-     - ldo_ac, psrr and supply_step at the crossing
+     - ldo_ac and psrr at ss/85 C/1.08 V, outside CI: margin 70 to 88 deg, rejection 24.3 dB at
+       50 uA (target 26); supply_step at the crossing is not built yet
      - open
    * - DR8
      - moderate
@@ -84,7 +86,9 @@ it. A status of open means that the covering run does not exist yet or does not 
      - serious
      - A clear pulse just before start leaves the rail drooped when the conversion starts.
      - A minimum clear width and clear-to-start time, with the measured conversion preceded by a full-scale one at those minimums.
-     - channel, sweep and supply_step benches (the deck builder runs the prelude at 20 ns and 100 ns)
+     - reset_droop bench on the LDO (3 pC in 1 ns): 36 to 44 mV low 5 ns after the draw and within
+       0.07% 100 ns after it at tt, slow and fast; channel, sweep and supply_step runs at both minimums
+       are not built yet
      - open
    * - SR1
      - serious
@@ -124,7 +128,8 @@ it. A status of open means that the covering run does not exist yet or does not 
        rail 30 to 60 mV low at start, about 0.75 to 1.5 LSB at full scale.
      - clear stays high for at least 20 ns, and start and stop rise no sooner than 100 ns after clear
        rose. The channel, sweep and supply_step benches run a full-scale conversion at both minimums.
-     - channel, sweep and supply_step benches (not built); the deck builder holds both minimums
+     - reset_droop bench (as R2-1); channel, sweep and supply_step benches (not built); the deck
+       builder holds both minimums
      - open
    * - RV1
      - serious
