@@ -6,8 +6,9 @@ vdd vdd 0 {vdd}
 vmirror vdd_mirror 0 {vdd}
 iref vdd_mirror ibias {ibias}
 * RAIL
-vrail rail_source 0 1.0
-rrail rail_source rail 10
+vref vref_source 0 {vref}
+rref vref_source vref 10k
+xldo vdd_mirror 0 en nbias vref fb fb rail ldo
 
 * CONTROLS
 ven en_source 0 {vdd}
@@ -28,7 +29,7 @@ xbias trim0 trim1 trim2 trim3 nwell rail vdd 0 en nbias bias_dac
 xwell nwell 0 cparasitic c=1p
 
 .control
-save v(rail) v(nwell) v(vdd) v(xbias.tap) i(vdd) i(vrail)
+save v(rail) v(nwell) v(vdd) v(xbias.tap) i(vdd)
 
 * CODE 0
 op
@@ -55,9 +56,7 @@ alter vtrim3 dc = 0
 op
 let fbb_mid_mv = (v(rail) - v(nwell))*1000
 let idd_ua = -i(vdd)*1e6
-let irail_ua = -i(vrail)*1e6
 echo "fbb_mid_mv = $&fbb_mid_mv"
 echo "idd_ua = $&idd_ua"
-echo "irail_ua = $&irail_ua"
 .endc
 .end

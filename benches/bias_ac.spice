@@ -11,8 +11,9 @@ vdd vdd 0 {vdd}
 vmirror vdd_mirror 0 {vdd}
 iref vdd_mirror ibias {ibias}
 * RAIL
-vrail rail_source 0 1.0
-rrail rail_source rail 10
+vref vref_source 0 {vref}
+rref vref_source vref 10k
+xldo vdd_mirror 0 en nbias vref ldo_fb ldo_fb rail ldo
 
 * CONTROLS
 ven en_source 0 {vdd}

@@ -1,0 +1,105 @@
+Vernier array conversion at code 7
+
+.include $ROOT/spice/vernier_array.spice
+
+* SUPPLIES
+vvdd vdd 0 {vdd}
+vrail rail_source 0 1.0
+rrail rail_source vddl 1
+vwell well_source 0 0.814
+rwell well_source nwell 1k
+cwell nwell vddl 10p
+
+* PINS
+* clear falls at 0.3 ns; start rises at 1 ns and stop 60 ps later.
+vclear clear_source 0 pwl(0 {vdd} 200p {vdd} 300p 0)
+rclear clear_source clear 50
+vstart start_source 0 pwl(0 0 1n 0 1.1n {vdd})
+rstart start_source start 50
+vstop stop_source 0 pwl(0 0 1.06n 0 1.16n {vdd})
+rstop stop_source stop 50
+
+* CHANNEL
+xstart start clear sin vddl 0 edge_capture
+xstop stop clear fin vddl 0 edge_capture
+xdut sin fin
++ q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16
++ qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 qb16
++ vddl nwell 0 vernier_array
+xshift1 q1 qb1 therm0 vdd 0 level_shifter
+xshift2 q2 qb2 therm1 vdd 0 level_shifter
+xshift3 q3 qb3 therm2 vdd 0 level_shifter
+xshift4 q4 qb4 therm3 vdd 0 level_shifter
+xshift5 q5 qb5 therm4 vdd 0 level_shifter
+xshift6 q6 qb6 therm5 vdd 0 level_shifter
+xshift7 q7 qb7 therm6 vdd 0 level_shifter
+xshift8 q8 qb8 therm7 vdd 0 level_shifter
+xshift9 q9 qb9 therm8 vdd 0 level_shifter
+xshift10 q10 qb10 therm9 vdd 0 level_shifter
+xshift11 q11 qb11 therm10 vdd 0 level_shifter
+xshift12 q12 qb12 therm11 vdd 0 level_shifter
+xshift13 q13 qb13 therm12 vdd 0 level_shifter
+xshift14 q14 qb14 therm13 vdd 0 level_shifter
+xshift15 q15 qb15 therm14 vdd 0 level_shifter
+xshift16 q16 qb16 therm15 vdd 0 level_shifter
+
+* THERM LOADS
+xload0 therm0 0 cparasitic C=5f
+xload1 therm1 0 cparasitic C=5f
+xload2 therm2 0 cparasitic C=5f
+xload3 therm3 0 cparasitic C=5f
+xload4 therm4 0 cparasitic C=5f
+xload5 therm5 0 cparasitic C=5f
+xload6 therm6 0 cparasitic C=5f
+xload7 therm7 0 cparasitic C=5f
+xload8 therm8 0 cparasitic C=5f
+xload9 therm9 0 cparasitic C=5f
+xload10 therm10 0 cparasitic C=5f
+xload11 therm11 0 cparasitic C=5f
+xload12 therm12 0 cparasitic C=5f
+xload13 therm13 0 cparasitic C=5f
+xload14 therm14 0 cparasitic C=5f
+xload15 therm15 0 cparasitic C=5f
+
+.control
+save vdd start stop sin fin xdut.xcell1.start_tap xdut.xcell1.stop_tap xdut.xcell16.start_tap xdut.xcell16.stop_tap
++ therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15
+* MAX STEP
+* Against a 1 ps run, 3 ps moves t16 by 0.09 ps and 5 ps by 0.33 ps, so 3 ps it is.
+tran 1p 6.2n 0 3p
+
+* ARRIVALS
+meas tran start_pin when v(start)=v(vdd)/2 rise=1
+meas tran stop_pin when v(stop)=v(vdd)/2 rise=1
+meas tran start_line when v(sin)=0.5 rise=1
+meas tran stop_line when v(fin)=0.5 rise=1
+meas tran start_tap1 when v(xdut.xcell1.start_tap)=0.5 rise=1
+meas tran stop_tap1 when v(xdut.xcell1.stop_tap)=0.5 rise=1
+meas tran start_tap16 when v(xdut.xcell16.start_tap)=0.5 rise=1
+meas tran stop_tap16 when v(xdut.xcell16.stop_tap)=0.5 rise=1
+let pin_ps = (stop_pin - start_pin)*1e12
+let line_ps = (stop_line - start_line)*1e12
+let d1 = (stop_tap1 - start_tap1)*1e12
+let d16 = (stop_tap16 - start_tap16)*1e12
+let t1 = 60 - d1
+let t16 = 60 - d16
+let step = (t16 - t1)/15
+echo "pin_interval_ps = $&pin_ps"
+echo "line_interval_ps = $&line_ps"
+echo "d1_ps = $&d1"
+echo "t1_ps = $&t1"
+echo "d16_ps = $&d16"
+echo "t16_ps = $&t16"
+echo "step_ps = $&step"
+
+* CODE
+* Read 5 ns after stop crosses half of vdd at its pin.
+meas tran vdd_read find v(vdd) at=6.11n
+let code = 0
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran bit find v(therm$k) at=6.11n
+  let code = code + (bit gt vdd_read/2)
+end
+echo "code = $&code"
+.endc
+.end
