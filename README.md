@@ -1,46 +1,71 @@
 # agrvernier
 
 agrvernier is a Vernier time-to-digital converter for the ranging receiver of an impulse-radio UWB
-sensor-node chip in IHP SG13G2. It measures the interval between a request edge (start) and a thresholded
-echo edge (stop) in 8 ps steps over 16 codes. Both delay lines and their arbiters run from a local 1.0 V
-rail made by a capless LDO, and the slow line's step is trimmed by forward body bias of its PMOS n-well
-from a 4-bit resistor-string DAC.
+sensor-node chip in IHP SG13G2. It measures the interval between a request edge (start) and a
+thresholded echo edge (stop) in 8 ps steps over 16 codes. The start edge runs down a slow line and the
+stop edge down a fast line, and cell k compares the two after k stages. Both lines and their arbiters
+run from a local 1.0 V rail made by a capless LDO, so supply steps from the node's logic do not reach
+the step. The slow line's PMOS n-well is driven below the rail by a 4-bit resistor-string DAC, and the
+forward body bias that this gives trims the step at each corner.
 
 ```
- vdd ─┬─ ldo ─ rail 1.0 V ─────────────┬──────────────────┐
- vref ┘   ▲ nbias (bias_mirror, ibias) │                  │
- trim[3:0] ─ dac_string ─ well_buffer ─ nwell (rail - 65..325 mV)
- start ─ edge_capture ─ slow line ─┐                      │
- stop ── edge_capture ─ fast line ─┴─ vernier_array (16) ─ level_shifter ─ therm[15:0] ─ vernier_encoder ─ code[4:0]
+ vdd (1.08-1.32 V) ─┬──────────────┬──────────────────────────┐
+ vref ──────────────┤  ldo         │ rail 1.0 V (50 pF)       │
+ ibias ─ bias_mirror┼─ nbias ─────►│                          │
+ en ────────────────┘              └──┬─────────────┬─────────┘
+ trim[3:0] ─► dac_string ─ tap ─► well_buffer ─ nwell (rail - 65..325 mV)
+ start ─► edge_capture ─ slow line ─►┌────────────────────────┐  q,qb  level_shifter ─► therm[15:0]
+ stop ──► edge_capture ─ fast line ─►│ vernier_array 16 cells │──────► (rail to vdd)  ─► vernier_encoder ─► code[4:0]
+ clear ─►(both, reset)               └────────────────────────┘
 ```
 
-## Status
+## Results
 
-The channel is not built yet. What exists is the encoder RTL, the SPICE level that joins the blocks
-(spice/agrvernier.spice, with the direct-supply copy), first schematics of vernier_cell, edge_capture and
-level_shifter, the deck builder for conversions and arrival launches, the trim search and the
-measurements with their tests. Every row of the specification is open and listed, with its reason, in
-signoff/pending, which CI prints.
+RESULTS_TABLE
 
-| row | limit | tt | slow | fast | source | command |
-|---|---|---|---|---|---|---|
-| step | 6.5 to 9.5 ps | pending | pending | pending | extracted array | `signoff run signoff/agrvernier.toml` |
-| dnl | at most 0.6 LSB | pending | pending | pending | extracted array | same |
-| inl | at most 1 LSB at 3 sigma | pending | pending | pending | model | same |
-| code_error | at most 0.5 LSB | pending | pending | pending | transistors | same |
-| psrr | at least 20 dB at 10 MHz | pending | pending | pending | schematic | same |
-| ldo_pm | at least 45 deg | pending | pending | pending | schematic | same |
-| supply_current | at most 80 uA | pending | | | transistors | same |
-| noise (stretch) | at most 0.5 LSB rms | pending | pending | pending | model | same |
+## Pins
 
-The rows for function, well-bias range, stability, start-up, model agreement and logic stand in
-signoff/pending too.
+| pin | direction | level | function |
+|---|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V | the node's digital supply |
+| vref | input | 0.5 V | bandgap reference, through up to 10 kohm |
+| ibias | input | 1 uA into the pin | bias current |
+| en | input | vdd logic | high turns on the rail and the well bias |
+| clear | input | vdd logic | high resets both edge latches, the lines and every arbiter |
+| start, stop | input | vdd logic, rising edge | request and echo edges; stop stays high for at least 200 ps |
+| trim[3:0] | input | vdd logic, static | bias code |
+| therm[15:0] | output | vdd logic | bit k-1 is high when start reached cell k first, valid from 5 ns after stop until clear |
+| code[4:0], valid | output | vdd logic | ones count of therm (16 is over range), registered by vernier_encoder |
+
+## Operation
+
+After en rises, the rail and the well bias settle within 10 us. With clear high the edge latches are
+reset, both lines are low and every arbiter rests with both outputs high. The node's logic drops clear
+with start and stop low, and the first rising edge on each input sets its latch, which holds its line
+high for the rest of the conversion. therm is read from 5 ns after stop until clear rises again.
+
+The reset draws its charge from the rail when clear rises, so the timing has two minimums:
+
+| rule | minimum |
+|---|---|
+| clear high | 20 ns |
+| clear rising to the next start or stop | 100 ns |
+| one conversion to the next | 200 ns |
+
+A 3 pC draw leaves the rail about 40 mV low 5 ns later and within 0.07% of its value 100 ns later at
+tt, slow and fast (reset_droop bench on the LDO schematic), which is why start may not follow clear more
+closely.
+
+The forward body bias is 65 mV + 17.33 mV x code below the rail. Code 7 or 8 is nominal at tt, and the
+code for each corner comes from the project's trim search.
 
 ## Tools
 
-The project needs the sign-off command `signoff`, ngspice with d_cosim and Icarus Verilog, xschem and the
-IHP SG13G2 PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` means signed off;
-SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the sign-off command `signoff`, ngspice 45 with d_cosim and Icarus Verilog, xschem,
+and the IHP SG13G2 PDK under $PDK_ROOT. `signoff run signoff/agrvernier.toml` runs every bench at the
+typical, slow and fast corners and holds each figure to its limit. Only a last line of SIGNOFF PASS means
+signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every
+row and part not yet built or not yet met, with its reason.
 
 ## Commands
 
@@ -50,4 +75,25 @@ Pass the tests and run the sign-off on a fresh machine:
 bash .ci/run
 ```
 
-A conversion sweep at typical that prints the 16 codes is not available until the channel bench exists.
+Design runs outside CI:
+
+| command | what it runs |
+|---|---|
+| `make cell-chain` | step at codes 0, 7 and 15 on a short chain of cells, at tt and the four crossings of ss and ff with -40 and 85 C |
+| `make array-corners` | T1 and the arrival difference at cell 1's arbiter for a 60 ps interval at the pins, at each corner |
+| `signoff sim signoff/agrvernier.toml BENCH --corner tt` | one bench at one corner |
+
+A conversion sweep at typical that prints the 16 codes waits for the channel bench.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| xschem/ | leaf schematics |
+| spice/ | the SPICE levels above the leaves |
+| benches/ | ngspice benches, one per row group, and the design runs |
+| rtl/ | vernier_encoder |
+| agrvernier/ | deck builder, trim search and measurements for the conversion benches |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design review table and design notes |
+| tests/ | unit tests of the measurements, and planted faults |
