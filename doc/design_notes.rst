@@ -77,3 +77,112 @@ Rail overshoot at enable
 The rail peaks at 1.12 V at tt and 1.22 V at fast about 60 ns after en rises, because the OTA pulls the
 pass gate up slowly and only the divider drains the rail. It settles well inside the 10 us allowed
 (startup bench: 2.1 to 2.7 us to 1% of the rail and 5 mV of the well bias).
+
+Trim span of the Vernier cell
+-----------------------------
+
+The first cell gave a span step(code 0)/step(code 15) of only 1.9 to 2.5 and could not reach 8 ps at
+ff/85 C nor at ss/-40 C. The slow and fast stages now share one topology. The first inverter of each
+line is a 4u/0.13u NMOS that pulls the inner node down fast, and the second inverter's pull-up sets the
+stage delay, with L = 0.25 um on both lines (3.5u in the biased n-well on the slow line, 7.2u on the
+fast line). The slow/fast ratio therefore tracks process, and the forward body bias acts on the
+pull-up that carries most of the slow delay.
+
+The step at codes 0, 7 and 15, on a chain of two lead cells, six measured cells and an end cell (rail
+1.0 V and the well from bench sources), comes from `make cell-chain` (schematic, 5 ps maximum time
+step):
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - code 0 (ps)
+     - code 7 (ps)
+     - code 15 (ps)
+     - gain (ps a code)
+     - span
+     - fast / slow stage at code 7 (ps)
+   * - tt, 27 C
+     - 13.65
+     - 8.37
+     - 2.50
+     - 0.74
+     - 5.46
+     - 85.6 / 93.9
+   * - ss, -40 C
+     - 16.67
+     - 10.33
+     - 3.37
+     - 0.89
+     - 4.95
+     - 98.8 / 109.1
+   * - ss, 85 C
+     - 16.78
+     - 10.39
+     - 3.31
+     - 0.90
+     - 5.06
+     - 104.0 / 114.4
+   * - ff, -40 C
+     - 10.11
+     - 5.86
+     - 1.10
+     - 0.60
+     - 9.17
+     - 69.1 / 75.0
+   * - ff, 85 C
+     - 9.61
+     - 5.43
+     - 0.71
+     - 0.59
+     - 13.56
+     - 72.5 / 77.9
+
+Every point reaches 8 +/- 0.5 ps between codes 3 and 10, and tt lands at code 7 or 8. The span is at
+least 4.9. Two aims of the budget are missed. The corner spread at a fixed code is 1.75 at code 0 and
+1.91 at code 7, against about 1.7, and the stage delays are 70 to 105 ps rather than 40 to 50 ps. The
+spread comes from the first inverter, whose share of the step swings from +5.7 ps at ss/-40 C to
+-0.3 ps at ff/85 C. At 1.0 V an L = 0.25 um PMOS gives about a quarter of the current of a
+minimum-length NMOS of the same width, so no sizing reached a 40 to 50 ps stage. The longer stage
+raises the trim gain to 0.6 to 0.9 ps a code, which still keeps the trim within +/- 0.45 ps. The span
+costs nothing in reach, so the sizes stand.
+
+Sizing attempts (fast inverter NMOS / fast pull-up / slow pull-up, L = 0.25 um unless given; step at
+codes 0/7/15 in ps):
+
+- 4u / 3u / 2u: tt 18.1/10.7/2.6, ff/85 C 13.6/7.9/1.4. The fast stage took 108 ps.
+- 6u / 8u / 6u, tt only: 3.7/-0.7/-5.7. A width ratio of 1.33 leaves too little step.
+- 5u / 8u / 5u, tt only: 6.8/2.2/-2.9.
+- 5u / 8u / 4u: tt 13.8/8.6/2.8, ss/-40 C 16.5/10.3/3.5, ff/85 C 10.0/5.8/1.1. Spread 1.66 and 1.78.
+- 4u / 7u / 3.5u: tt 13.4/8.1/2.3, ff/85 C 9.7/5.5/0.7. Spread 1.65 and 1.78.
+- 5u / 10u / 5u at L = 0.2 um: ff/85 C 5.0/2.2/-1.4, so ff cannot reach 8 ps.
+- 4u / 7u / 3.5u at L = 0.35 um: spread 1.57 at code 0, but a gain of 1.15 ps a code at ss, too
+  coarse for +/- 0.5 ps.
+- 3u / 6u / 3u: ss/-40 C 15.1/8.7/1.6, ff/85 C 9.2/4.9/0.0. Spread 1.65.
+- 4u / 7.2u / 3.5u: adopted (the table above).
+
+Cell-chain time step
+--------------------
+
+A 5 ps maximum step gives the step within 0.03 ps of a 1 ps run, and 10 ps moves it by up to 0.14 ps.
+The chain runs at 5 ps (10 s of CPU, against 23 s at 2 ps).
+
+Line-start dummies
+------------------
+
+Plain dummy cells at the line start each add one step before cell 1, which put T1 near 3 LSB. The first
+lead dummy is therefore wired crossed (the start edge through its fast stage and the stop edge through
+its slow stage) and the second normally, so their steps cancel at every code while cell 1 still gets
+edges shaped by a stage of its own line. T1 is now 1.05 LSB at tt.
+
+Array time step and thresholds
+------------------------------
+
+On the array bench a 50 ps maximum step kept the code but moved T1 by 0.95 ps and T16 by 1.8 ps, and
+10 ps still moved T16 by 1.5 ps. Against a 1 ps run, 2 ps moved T16 by 0.03 ps, 3 ps by 0.09 ps and
+5 ps by 0.33 ps. Benches that take thresholds from tap-arrival differences therefore run at 3 ps, and a
+bench that only reads bits must still show its own accuracy check, because the same bits do not mean
+the same thresholds. One array run takes about 36 s of CPU at 3 ps.
+
+The array bench also gave 2.5 pC drawn from the rail per conversion at tt, including both edge captures
+(scratch run), near the top of the 1.5 to 3 pC budget.

@@ -97,7 +97,8 @@ it. A status of open means that the covering run does not exist yet or does not 
        and code 15 still 8.23 ps at ss/-40 C.
      - The step tracks the stage delay as a ratio. The body-biased pull-up carries most of the slow
        delay, the tt step sits at code 7 or 8, and the span is at least 2.5 at every corner.
-     - make cell-chain (tt and the four crossings), recorded in the design notes; trim bench
+     - make cell-chain: span 4.9 to 13.6 and 8 +/- 0.5 ps reached at all five points between codes 3
+       and 10 (design notes); the corner spread at a fixed code is 1.75 to 1.91; trim bench not built
      - open
    * - SR2
      - serious
@@ -105,15 +106,17 @@ it. A status of open means that the covering run does not exist yet or does not 
        arbiter saw 71 ps for a 60 ps interval at the pins, so T1 sat near -11 ps and code 0 vanished.
      - Taps at the stage outputs with equal loads on both lines, dummy cells at each line start and
        end.
-     - make array-corners (T1 and cell 1's arrival difference at three corners)
-     - open
+     - make array-corners at code 7 with 60 ps at the pins: cell 1 sees 51.0 / 49.6 / 53.5 ps and T1 is
+       8.97 / 10.41 / 6.53 ps (1.05 / 0.99 / 1.18 LSB) at tt / slow / fast (schematic)
+     - closed on the schematic
    * - SR3
      - serious
      - A 2 ps maximum time step made one 112 ns conversion cost 329 s of CPU against 15 s at 50 ps,
        with the same bits.
      - The maximum step of each transient bench is set by an accuracy check on one figure at two
        settings.
-     - the accuracy checks recorded in the design notes; CPU per bench from the CI log
+     - accuracy checks recorded in the design notes: cell chain at 5 ps, array at 3 ps (50 ps moved T16
+       by 1.8 ps with the same bits), startup at 20 ns; CPU per conversion bench not built
      - open
    * - SR4
      - moderate
@@ -137,14 +140,14 @@ it. A status of open means that the covering run does not exist yet or does not 
        while a step that tracks the stage delay still spreads about 1.7.
      - The budget is a span of at least 2.5 at every corner and a corner spread of at most about 1.7,
        with the locked rows ahead of the spare codes.
-     - make cell-chain; trim bench
+     - make cell-chain (as SR1); trim bench not built
      - open
    * - RV2
      - serious
      - With taps on the inner nodes cell k has seen k-1 steps and half of stage k, so T1 falls near 0 to
        3 ps and codes 0 to 7 read one high at the code centres.
      - Taps after the body-biased transition, at the stage outputs, so that T1 lies near 1 LSB.
-     - make array-corners; sweep and channel benches
+     - make array-corners (as SR2); sweep and channel benches not built
      - open
    * - RV3
      - serious
