@@ -186,3 +186,9 @@ the same thresholds. One array run takes about 36 s of CPU at 3 ps.
 
 The array bench also gave 2.5 pC drawn from the rail per conversion at tt, including both edge captures
 (scratch run), near the top of the 1.5 to 3 pC budget.
+
+Reset-droop time step
+---------------------
+
+The reset_droop bench runs at a 1 ns maximum step. Against 0.2 ns at tt it gave 42.88 mV of droop in
+both, 39.37 against 39.47 mV at 5 ns and 0.021 against 0.023% at 100 ns.
