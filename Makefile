@@ -13,7 +13,8 @@ all: netlists rtl
 
 netlists: $(NETLISTS)
 
-# xschem exits 0 on a missing symbol, so the netlist is checked for a subcircuit and for unresolved parts.
+# xschem exits 0 on a missing symbol, so the netlist is checked for a subcircuit and for unresolved parts,
+# and for an unnamed net that reaches one pin only (a wire that misses its pin).
 # Netlisting runs one sheet at a time, because parallel xschem runs can exit with no netlist.
 .NOTPARALLEL: netlists
 build/xschem/%.spice: xschem/%.sch
@@ -22,6 +23,8 @@ build/xschem/%.spice: xschem/%.sch
 		-o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; rm -f $@; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { cat build/xschem/$*.log; echo "no subcircuit in $@"; rm -f $@; exit 1; }
 	@! grep -qi -E 'not found|error' build/xschem/$*.log || { cat build/xschem/$*.log; rm -f $@; exit 1; }
+	@dangling=$$(grep -o -E '\bnet[0-9]+\b' $@ | sort | uniq -u); [ -z "$$dangling" ] || \
+		{ echo "$@: $$dangling reach one pin only, a wire is missing"; rm -f $@; exit 1; }
 
 rtl: build/rtl/vernier_encoder.vvp
 

@@ -81,8 +81,10 @@ let pin_ps = (stop_pin - start_pin)*1e12
 let line_ps = (stop_line - start_line)*1e12
 let d1 = (stop_tap1 - start_tap1)*1e12
 let d16 = (stop_tap16 - start_tap16)*1e12
-let t1 = 60 - d1
-let t16 = 60 - d16
+* T1 and T16: pin interval less the arrival difference at the cell's arbiter inputs, taking the
+* arbiter's own offset as zero.
+let t1 = pin_ps - d1
+let t16 = pin_ps - d16
 let step = (t16 - t1)/15
 echo "pin_interval_ps = $&pin_ps"
 echo "line_interval_ps = $&line_ps"

@@ -192,3 +192,29 @@ Reset-droop time step
 
 The reset_droop bench runs at a 1 ns maximum step. Against 0.2 ns at tt it gave 42.88 mV of droop in
 both, 39.37 against 39.47 mV at 5 ns and 0.021 against 0.023% at 100 ns.
+
+Unnamed nets and the netlist check
+----------------------------------
+
+The first netlist check rejected every xschem name of the form netN, to catch a pin that misses its
+wire. Drawn gates join their devices by wires with no label, which xschem also names netN, so the check
+stopped correct sheets while they were being drawn and was dropped. It now rejects only an unnamed net
+that reaches a single pin, which is what a missing wire leaves. Deleting the wire at the output
+inverter's drain in a copy of level_shifter.sch made it stop with "net1 reach one pin only".
+
+Level-shifter state at power-up
+-------------------------------
+
+With both arbiter outputs low the level shifter's cross-coupled pair holds its last state. Before the
+first conversion that state is whatever the pair settled to: in the array bench at tt therm5 to therm8
+start high and the cells that the stop edge wins pull them low about 3 ns into the run. Every
+conversion writes every cell, so the code is right from the first conversion on, and therm is
+specified as undefined from power-up to the end of the first conversion (README, pins).
+
+LDO pass device out of saturation
+---------------------------------
+
+The plan sizes the pass device to stay saturated at ss/85 C, 1.08 V and 50 uA. There it has about
+93 mV across it against a saturation voltage near 0.15 V, which is what costs rejection at that point
+(see above). Rejection and phase margin are met at every corner and load; the loss of saturation stays
+in signoff/pending under ldo_rejection_target.

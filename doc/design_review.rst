@@ -107,7 +107,8 @@ it. A status of open means that the covering run does not exist yet or does not 
      - Taps at the stage outputs with equal loads on both lines, dummy cells at each line start and
        end.
      - make array-corners at code 7 with 60 ps at the pins: cell 1 sees 51.0 / 49.6 / 53.5 ps and T1 is
-       8.97 / 10.41 / 6.53 ps (1.05 / 0.99 / 1.18 LSB) at tt / slow / fast (schematic)
+       8.97 / 10.41 / 6.53 ps (1.05 / 0.99 / 1.18 LSB) at tt / slow / fast (schematic; T1 is the pin
+       interval less that difference, with the arbiter's offset taken as zero)
      - closed on the schematic
    * - SR3
      - serious

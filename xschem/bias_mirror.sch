@@ -47,7 +47,8 @@ C {lab_pin.sym} 40 60 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 80 0 0 1 {name=l5 sig_type=std_logic lab=enb}
 T {enable inverter, vdd levels} -60 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -150 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {switch: 1 uA drops a few mV} 460 -190 0 0 0.2 0.2 {}
+T {switch: 1 uA drops 0.9 to 5.6 mV
+(op at tt, ss -40 and 85 C, ff -40 C)} 460 -190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 360 -150 0 0 {name=l6 sig_type=std_logic lab=en}
 C {lab_pin.sym} 440 -150 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

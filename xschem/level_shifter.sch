@@ -12,7 +12,8 @@ at the highest vdd} -60 -160 0 0 0.14 0.14 {}
 T {M1 M2 1.5u: gate at the rail
 only, against a PMOS at vdd} -60 260 0 0 0.14 0.14 {}
 T {drives the therm load} 360 -160 0 0 0.14 0.14 {}
-T {With a and ab both low (arbiter at rest) the pair holds its last state.} -60 320 0 0 0.14 0.14 {}
+T {With a and ab both low (arbiter at rest) the pair holds its last state. At power-up that state is
+whatever the pair settles to (some cells read high before the first conversion in the array bench).} -60 320 0 0 0.14 0.14 {}
 N 20 30 20 60 {lab=node_a}
 N 20 60 20 90 {lab=node_a}
 N 20 60 60 60 {lab=node_a}

@@ -72,7 +72,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 340 200 0 0 {name=M5 l=2u w=8u ng=4 m=1 model=sg1
 C {lab_pin.sym} 380 200 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 360 260 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {tail: four 2u/2u fingers, the mirror
-diode's unit, 4 uA from 1 uA} 400 220 0 0 0.2 0.2 {}
+diode's unit, 4 uA from 1 uA} 430 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -60 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -110 0 1 {name=l9 sig_type=std_logic lab=rail}
 C {lab_pin.sym} 640 -60 0 1 {name=l10 sig_type=std_logic lab=vdd}
@@ -85,5 +85,6 @@ T {2 x 58u x 58u, 10.1 pF well to rail
 plates on the rail} 640 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 860 190 0 0 {name=C3 model=cparasitic C=0.2p spiceprefix=X}
 C {lab_pin.sym} 860 240 0 1 {name=l11 sig_type=std_logic lab=vss}
-T {bottom-plate parasitic,
-estimated 2%} 880 180 0 0 0.2 0.2 {}
+T {bottom-plate parasitic: 2% of C1+C2,
+above the 54 fF that the ldo sheet's
+8 aF/um2 gives, so the larger is kept} 640 330 0 0 0.2 0.2 {}

@@ -52,7 +52,8 @@ no figure comes from an extracted netlist.
 The startup bench also gives the idle current from vdd (37.9, 30.0 and 48.3 uA at tt, slow and fast,
 with ibias apart) and shows the well never below 0 V. The step on a short chain of cells reaches
 8 +/- 0.5 ps at every corner and crossing (`make cell-chain`, tt step at code 7 to 8), and the array
-bench puts T1 at 1.05, 0.99 and 1.18 LSB at tt, slow and fast (`make array-corners`). Both are
+bench puts T1 at 1.05, 0.99 and 1.18 LSB at tt, slow and fast (`make array-corners`; T1 is the pin
+interval less the arrival difference at cell 1's arbiter inputs, taking the arbiter's offset as zero). Both are
 schematic runs recorded in doc/design_notes.rst and doc/design_review.rst.
 
 ## Pins
@@ -66,7 +67,7 @@ schematic runs recorded in doc/design_notes.rst and doc/design_review.rst.
 | clear | input | vdd logic | high resets both edge latches, the lines and every arbiter |
 | start, stop | input | vdd logic, rising edge | request and echo edges; stop stays high for at least 200 ps |
 | trim[3:0] | input | vdd logic, static | bias code |
-| therm[15:0] | output | vdd logic | bit k-1 is high when start reached cell k first, valid from 5 ns after stop until clear |
+| therm[15:0] | output | vdd logic | bit k-1 is high when start reached cell k first, valid from 5 ns after stop until clear; undefined from power-up to the end of the first conversion |
 | code[4:0], valid | output | vdd logic | ones count of therm (16 is over range), registered by vernier_encoder |
 
 ## Operation
