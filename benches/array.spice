@@ -44,22 +44,7 @@ xshift15 q15 qb15 therm14 vdd 0 level_shifter
 xshift16 q16 qb16 therm15 vdd 0 level_shifter
 
 * THERM LOADS
-xload0 therm0 0 cparasitic C=5f
-xload1 therm1 0 cparasitic C=5f
-xload2 therm2 0 cparasitic C=5f
-xload3 therm3 0 cparasitic C=5f
-xload4 therm4 0 cparasitic C=5f
-xload5 therm5 0 cparasitic C=5f
-xload6 therm6 0 cparasitic C=5f
-xload7 therm7 0 cparasitic C=5f
-xload8 therm8 0 cparasitic C=5f
-xload9 therm9 0 cparasitic C=5f
-xload10 therm10 0 cparasitic C=5f
-xload11 therm11 0 cparasitic C=5f
-xload12 therm12 0 cparasitic C=5f
-xload13 therm13 0 cparasitic C=5f
-xload14 therm14 0 cparasitic C=5f
-xload15 therm15 0 cparasitic C=5f
+.include $ROOT/benches/include/therm_loads.spice
 
 .control
 save vdd start stop sin fin xdut.xcell1.start_tap xdut.xcell1.stop_tap xdut.xcell16.start_tap xdut.xcell16.stop_tap

@@ -1,32 +1,16 @@
 Well bias at the ends of the code range
 .include $ROOT/spice/bias_dac.spice
+.include $ROOT/benches/include/well_bias_rail.spice
 
-* SUPPLIES
-vdd vdd 0 {vdd}
-vmirror vdd_mirror 0 {vdd}
-iref vdd_mirror ibias {ibias}
-* RAIL
-vref vref_source 0 {vref}
-rref vref_source vref 10k
-xldo vdd_mirror 0 en nbias vref fb fb rail ldo
-
-* CONTROLS
-ven en_source 0 {vdd}
-ren en_source en 1k
+* TRIM
+* Code 0 first; the control block steps it to 15 and then 7.
 vtrim0 trim0_source 0 0
 vtrim1 trim1_source 0 0
 vtrim2 trim2_source 0 0
 vtrim3 trim3_source 0 0
-rtrim0 trim0_source trim0 1k
-rtrim1 trim1_source trim1 1k
-rtrim2 trim2_source trim2 1k
-rtrim3 trim3_source trim3 1k
 
 * DEVICE UNDER TEST
-xmirror ibias en nbias vdd_mirror 0 bias_mirror
 xbias trim0 trim1 trim2 trim3 nwell rail vdd 0 en nbias bias_dac
-* WELL
-xwell nwell 0 cparasitic c=1p
 
 .control
 save v(rail) v(nwell) v(vdd) v(xbias.tap) i(vdd)

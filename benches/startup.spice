@@ -34,23 +34,8 @@ rclear clear_src clear 50
 rstart start 0 50
 rstop stop 0 50
 
-* OUTPUT LOADS
-xload0 therm0 0 cparasitic C=5f
-xload1 therm1 0 cparasitic C=5f
-xload2 therm2 0 cparasitic C=5f
-xload3 therm3 0 cparasitic C=5f
-xload4 therm4 0 cparasitic C=5f
-xload5 therm5 0 cparasitic C=5f
-xload6 therm6 0 cparasitic C=5f
-xload7 therm7 0 cparasitic C=5f
-xload8 therm8 0 cparasitic C=5f
-xload9 therm9 0 cparasitic C=5f
-xload10 therm10 0 cparasitic C=5f
-xload11 therm11 0 cparasitic C=5f
-xload12 therm12 0 cparasitic C=5f
-xload13 therm13 0 cparasitic C=5f
-xload14 therm14 0 cparasitic C=5f
-xload15 therm15 0 cparasitic C=5f
+* THERM LOADS
+.include $ROOT/benches/include/therm_loads.spice
 
 .control
 save v(vdd) v(xdut.rail) v(xdut.xchan.nwell) i(vsteps)

@@ -50,7 +50,7 @@ LDO rejection at ss/85 C
 ------------------------
 
 At ss/85 C, 1.08 V and 50 uA the rejection at 10 MHz is 24.3 dB, against the 26 dB design target and
-the 20 dB limit. The pass device has about 93 mV across it there, below the model's saturation voltage
+the 20 dB limit. The pass device has about 95 mV across it there (rail 0.986 V), below the model's saturation voltage
 of about 0.15 V, so its gm/gds is only 4.3. At minimum length that output conductance does not fall
 with width. Three attempts were recorded: W of 72u and 90u (23.5 and 22.3 dB), L of 0.15u and 0.18u at
 the same W/L (23.0 and 20.9 dB), and W of 44u and 36u (24.6 and 24.7 dB, with less margin). The
@@ -206,8 +206,9 @@ Level-shifter state at power-up
 -------------------------------
 
 With both arbiter outputs low the level shifter's cross-coupled pair holds its last state. Before the
-first conversion that state is whatever the pair settled to: in the array bench at tt therm5 to therm8
-start high and the cells that the stop edge wins pull them low about 3 ns into the run. Every
+first conversion that state is whatever the pair settled to: in the array bench at tt (code 7) every
+therm bit starts high, and therm7 to therm15, whose cells the stop edge wins, fall 3.1 to 3.6 ns into
+the run. Every
 conversion writes every cell, so the code is right from the first conversion on, and therm is
 specified as undefined from power-up to the end of the first conversion (README, pins).
 
@@ -215,6 +216,13 @@ LDO pass device out of saturation
 ---------------------------------
 
 The plan sizes the pass device to stay saturated at ss/85 C, 1.08 V and 50 uA. There it has about
-93 mV across it against a saturation voltage near 0.15 V, which is what costs rejection at that point
-(see above). Rejection and phase margin are met at every corner and load; the loss of saturation stays
-in signoff/pending under ldo_rejection_target.
+95 mV across it against a saturation voltage near 0.15 V (`signoff sim signoff/agrvernier.toml psrr
+--corner slow --at temp=85 --at iload=5e-5`: rail 0.986 V, 24.28 dB), which is what costs rejection at
+that point (see above). Rejection and phase margin meet their limits at every corner and load; the
+loss of saturation stays in signoff/pending under ldo_rejection_target.
+
+Parallel netlisting
+-------------------
+
+Netlisting the sheets with make -j sometimes left xschem exiting 1 with no netlist. The netlists are
+now built one sheet at a time (.NOTPARALLEL in the Makefile), each with undo kept in memory.

@@ -37,13 +37,14 @@ it. A status of open means that the covering run does not exist yet or does not 
      - A high-gain OTA leaves the LDO with about 8 degrees of margin, and a pass device in triode loses rejection.
      - Low-gain single-stage OTA, saturated pass device.
      - ldo_ac and psrr at three loads and every corner: margin 57 to 88 deg, rejection 24 to 44 dB
-       (schematic, runs at tt, slow, fast, ss/85 C and ff/-40 C)
-     - closed on the schematic
+       (schematic, runs at tt, slow, fast, ss/85 C and ff/-40 C); at ss/85 C, 1.08 V and 50 uA the
+       pass device is out of saturation (about 95 mV across it), listed as ldo_rejection_target
+     - margin closed on the schematic; saturation open
    * - DR5
      - serious
      - Code 15 can pass 350 mV of forward bias.
      - 65 to 325 mV range, rail held to 2.5%, large follower input devices.
-     - bias bench at every corner (fbb 61.5 to 325 mV); 100 mismatch samples at tt, sigma near 1 mV
+     - bias bench at tt, slow and fast (fbb 62.4 to 324.6 mV in CI); 100 mismatch samples at tt, sigma near 1 mV
      - closed on the schematic
    * - DR6
      - serious
@@ -161,5 +162,6 @@ it. A status of open means that the covering run does not exist yet or does not 
      - moderate
      - The start-up rows need the LDO, the bias DAC and the array together.
      - The startup bench runs once every leaf exists, on the whole channel.
-     - startup bench
-     - open
+     - startup bench in CI at tt, slow and fast: startup 2.1 to 2.7 us, rail 0.999 to 1.009 V,
+       startup_fbb at most 324.6 mV (schematic)
+     - closed on the schematic

@@ -124,9 +124,10 @@ C {lab_pin.sym} 540 -200 0 0 {name=l9 sig_type=std_logic lab=en}
 C {lab_pin.sym} 640 -200 0 1 {name=l10 sig_type=std_logic lab=vdd}
 T {PASS DEVICE} 720 -380 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 -200 0 0 {name=M7 l=0.13u w=56u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {M7 56u/0.13u, W/L 430: in regulation at 80 mV dropout
-with 60 uA at ss, 85 C, 1.08 V (gm/gds 4 there); a wider
-device adds gate load and no rejection at this length} 720 -350 0 0 0.2 0.2 {}
+T {M7 56u/0.13u, W/L 430: at ss, 85 C, 1.08 V with 60 uA it
+holds the rail at 0.986 V with 95 mV across, out of saturation
+(gm/gds about 4, 24.3 dB in the psrr bench); a wider device
+adds gate load and no rejection at this length} 720 -350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 -200 0 1 {name=l11 sig_type=std_logic lab=vdd}
 T {DIVIDER} 840 -140 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 880 0 0 0 {name=R1 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}

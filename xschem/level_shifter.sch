@@ -7,13 +7,14 @@ E {}
 T {CROSS-COUPLED PAIR} -60 -200 0 0 0.3 0.3 {}
 T {OUTPUT INVERTER} 360 -200 0 0 0.3 0.3 {}
 T {M3 M4 0.3u/0.5u: weak loads,
-so a rail-level pull-down wins
-at the highest vdd} -60 -160 0 0 0.14 0.14 {}
+so a rail-level pull-down wins at
+the highest vdd (1.32 V: array bench,
+fast corner)} -60 -160 0 0 0.14 0.14 {}
 T {M1 M2 1.5u: gate at the rail
 only, against a PMOS at vdd} -60 260 0 0 0.14 0.14 {}
 T {drives the therm load} 360 -160 0 0 0.14 0.14 {}
 T {With a and ab both low (arbiter at rest) the pair holds its last state. At power-up that state is
-whatever the pair settles to (some cells read high before the first conversion in the array bench).} -60 320 0 0 0.14 0.14 {}
+whatever the pair settles to (every cell reads high before the first conversion in the array bench at tt).} -60 320 0 0 0.14 0.14 {}
 N 20 30 20 60 {lab=node_a}
 N 20 60 20 90 {lab=node_a}
 N 20 60 60 60 {lab=node_a}

@@ -21,8 +21,9 @@ T {M6 1u/0.25u, M7 2u/0.25u:
 timed devices, 0.25 and 0.5 um2;
 same on both lines, so the
 stage outputs see equal loads} 330 -160 0 0 0.14 0.14 {}
-T {2u/0.5u, 1 um2 each:
-offset within budget} 670 -130 0 0 0.14 0.14 {}
+T {2u/0.5u, 1 um2 each, for the
+0.8 ps offset budget (mismatch
+not yet simulated)} 670 -130 0 0 0.14 0.14 {}
 T {nb = NAND(stop_tap, na)} 660 280 0 0 0.14 0.14 {}
 T {M9 0.3u: reset pull-up only
 M10 4u/0.13u: as M2} -60 270 0 0 0.14 0.14 {}

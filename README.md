@@ -124,7 +124,7 @@ A conversion sweep at typical that prints the 16 codes waits for the channel ben
 |---|---|
 | xschem/ | leaf schematics |
 | spice/ | the SPICE levels above the leaves |
-| benches/ | ngspice benches, one per row group, and the design runs |
+| benches/ | ngspice benches, one per row group, and the design runs; benches/include/ holds the parts that several benches share |
 | rtl/ | vernier_encoder |
 | agrvernier/ | deck builder, trim search and measurements for the conversion benches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
