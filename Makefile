@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 # Crossings of the trim budget: corner and extra settings for signoff sim
 CHAIN_POINTS := "tt" "slow" "slow --at temp=85" "fast --at temp=-40" "fast"
 
-.PHONY: all netlists rtl test signoff cell-chain array-corners clean
+.PHONY: all netlists rtl test signoff codes cell-chain array-corners clean
 
 all: netlists rtl
 
@@ -40,6 +40,10 @@ test: netlists rtl
 
 signoff: netlists rtl
 	signoff run $(CONFIG)
+
+# trim at tt, then one conversion at each of the 16 code centres through the encoder
+codes: netlists rtl
+	signoff sim $(CONFIG) channel --corner tt --samples 0
 
 # step at codes 0, 7 and 15 on a short chain of cells, at tt and the four crossings of ss and ff with -40 and 85 C
 cell-chain: netlists

@@ -1,23 +1,35 @@
 import os
+import resource
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from . import ngspice
+from .measure import MeasurementError, step_from_arrivals
+from .trim import search
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = 16
 RISE_PS = 100.0
 SOURCE_OHMS = 50
-ARRAY = "xdut.xchan.xarray"
+TOP = "agrvernier"
+DIRECT = "agrvernier_direct"
 
-# Conversion timing (ns). The first conversion and its reset come before the measured one, at the
-# shortest spacing that the channel allows, so the measured conversion starts on a rail that has
-# recovered only as far as the timing rules let it.
+# Time step. Truncation-error control with a loose ceiling, checked against a 1 ps maximum step on one
+# conversion at tt: every arrival difference within 0.09 ps, at half the CPU (doc/design_notes.rst).
+STEP_OPTIONS = ".option sparse trtol=0.05"
+MAX_STEP_PS = 1000.0
+
+# Conversion timing (ns)
 CLEAR_FALL_NS = 0.5
-PRELUDE_START_NS = 1.0
+START_NS = 1.0
+READ_AFTER_STOP_NS = 5.0
+LAUNCH_TAIL_NS = 3.0
+CYCLE_NS = 200.0
+FULL_SCALE_PS = 16 * 8.0
 CLEAR_WIDTH_NS = 20.0
 CLEAR_TO_START_NS = 100.0
-READ_AFTER_STOP_NS = 5.0
 
 
 @dataclass
@@ -28,23 +40,25 @@ class Corner:
     header: str
     netlist: str
     name: str = "tt"
+    seed: str = ""
 
     @classmethod
     def from_signoff(cls):
         header, netlist = ngspice.header_and_netlist()
+
         def number(key):
             raw = os.environ.get(key, "")
             try:
                 return float(raw)
             except ValueError:
                 raise ngspice.SimulationError(f"{key} is not a number: {raw!r}") from None
-        return cls(number("SIGNOFF_VDD"), number("SIGNOFF_VREF"), number("SIGNOFF_IBIAS"),
-                   header, netlist, os.environ.get("SIGNOFF_CORNER", "corner"))
+        return cls(number("SIGNOFF_VDD"), number("SIGNOFF_VREF"), number("SIGNOFF_IBIAS"), header, netlist,
+                   os.environ.get("SIGNOFF_CORNER", "corner"), os.environ.get("SIGNOFF_SEED", ""))
 
 
 @dataclass
 class Timing:
-    """Edge times of one run, in ns."""
+    """Pin edges of one run, in ns: (time, level) steps of each input."""
     start_ns: float
     stop_ns: float
     end_ns: float
@@ -52,11 +66,42 @@ class Timing:
     start_edges: list = field(default_factory=list)
     stop_edges: list = field(default_factory=list)
 
+    @property
+    def read_ns(self):
+        return self.stop_ns + READ_AFTER_STOP_NS
 
-def edge_source(name, node, vdd, edges, width_ns=None):
-    """PWL from a 50 ohm driver. edges: list of (time_ns, level 0/1) steps from low."""
-    points = ["0 0"]
-    level = 0
+
+@dataclass
+class Launch:
+    pin_ps: float
+    difference_ps: np.ndarray     # stop tap minus start tap at cells 1..16: positive where start leads
+    rail_v: float
+    well_v: float
+
+
+@dataclass
+class Conversion:
+    interval_ps: float
+    pin_ps: float
+    bits: list
+    code: int
+    valid: bool
+    rail_start_v: float
+    rail_low_v: float
+
+    @property
+    def droop_mv(self):
+        return 1e3 * (self.rail_start_v - self.rail_low_v)
+
+    @property
+    def ones(self):
+        return sum(self.bits)
+
+
+def edge_source(name, node, vdd, edges, initial=0):
+    """PWL through a 50 ohm driver. edges: (time_ns, level 0/1) steps from the initial level."""
+    level = initial
+    points = [f"0 {level * vdd:.4f}"]
     rise = RISE_PS * 1e-3
     for time_ns, new in edges:
         points.append(f"{time_ns:.6f}n {level * vdd:.4f}")
@@ -66,122 +111,233 @@ def edge_source(name, node, vdd, edges, width_ns=None):
             f"r{name} {name}_drive {node} {SOURCE_OHMS}\n")
 
 
-def timing(interval_ps, prelude=True, launch_only=False):
-    """Clear, start and stop edges of one conversion, with an optional full-scale prelude."""
-    clear = [(0.0, 1), (CLEAR_FALL_NS, 0)]
-    start_edges, stop_edges = [], []
-    if prelude:
-        # full-scale conversion (stop well past start), then the shortest clear pulse and gap
-        start_edges += [(PRELUDE_START_NS, 1)]
-        stop_edges += [(PRELUDE_START_NS + 0.2, 1)]
-        clear_rise = PRELUDE_START_NS + READ_AFTER_STOP_NS
-        clear += [(clear_rise, 1), (clear_rise + CLEAR_WIDTH_NS, 0)]
-        start_edges += [(clear_rise + 1.0, 0)]
-        stop_edges += [(clear_rise + 1.0, 0)]
-        start = clear_rise + CLEAR_TO_START_NS
-    else:
-        start = PRELUDE_START_NS
+def single(interval_ps, tail_ns, stop_width_ps=None, start_ns=START_NS):
+    """One conversion from the operating point with clear high."""
+    stop = start_ns + interval_ps * 1e-3
+    stop_edges = [(stop, 1)]
+    if stop_width_ps is not None:
+        stop_edges.append((stop + stop_width_ps * 1e-3, 0))
+    end = max(start_ns, stop) + tail_ns
+    return Timing(start_ns, stop, end, [(CLEAR_FALL_NS, 0)], [(start_ns, 1)], stop_edges)
+
+
+def shortest(interval_ps, tail_ns):
+    """The same conversion at the shortest timing: a conversion at the same interval one cycle
+    earlier, clear high for its minimum width, and start its minimum time after clear rose."""
+    first = START_NS
+    start = first + CYCLE_NS
+    clear_rise = start - CLEAR_TO_START_NS
     stop = start + interval_ps * 1e-3
-    start_edges.append((start, 1))
-    stop_edges.append((stop, 1))
-    end = stop + (2.5 if launch_only else READ_AFTER_STOP_NS + 2.5)
+    clear = [(CLEAR_FALL_NS, 0), (clear_rise, 1), (clear_rise + CLEAR_WIDTH_NS, 0)]
+    start_edges = [(first, 1), (clear_rise, 0), (start, 1)]
+    stop_edges = [(first + interval_ps * 1e-3, 1), (clear_rise, 0), (stop, 1)]
+    end = max(start, stop) + tail_ns
     return Timing(start, stop, end, clear, start_edges, stop_edges)
 
 
-def stimulus(corner, code, run, top="agrvernier", supply=None, encoder=False):
-    vdd = corner.vdd
-    lines = [f".include {ROOT / 'spice' / 'vernier_array.spice'}",
-             f".include {ROOT / 'spice' / 'bias_dac.spice'}",
-             f".include {ROOT / 'spice' / 'agrvernier.spice'}"]
-    therm = " ".join(f"therm{k}" for k in range(CELLS))
-    lines.append(f"xdut vdd_pin 0 vref_pin ibias en clear start stop trim0 trim1 trim2 trim3 {therm} {top}")
-    # SUPPLY
-    if supply is None:
-        lines.append(f"vsupply vdd_src 0 {vdd}")
-    else:
-        lines.append(f"vsupply vdd_src 0 {supply}")
-    lines.append("rsupply vdd_src vdd_pin 0.5")
-    lines.append(f"vref vref_src 0 {corner.vref}")
-    lines.append("rref vref_src vref_pin 10k")
-    lines.append(f"iibias 0 ibias {corner.ibias}")
-    lines.append(f"ven en_src 0 {vdd}")
-    lines.append("ren en_src en 1k")
-    for bit in range(4):
-        level = vdd if (code >> bit) & 1 else 0.0
-        lines.append(f"vtrim{bit} trim{bit}_src 0 {level}")
-        lines.append(f"rtrim{bit} trim{bit}_src trim{bit} 1k")
-    lines.append(edge_source("clear", "clear", vdd, run.clear_edges))
-    lines.append(edge_source("start", "start", vdd, run.start_edges))
-    lines.append(edge_source("stop", "stop", vdd, run.stop_edges))
-    # OUTPUT LOADS
-    for k in range(CELLS):
-        lines.append(f"xload{k} therm{k} 0 cparasitic C=5f")
-    if encoder:
-        lines.extend(encoder_lines(vdd, run))
-    return "\n".join(lines) + "\n"
+def cpu_seconds():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
+class Channel:
+    """Whole-channel runs of one corner and mismatch sample, each deck in its own folder.
+
+    Every deck puts the channel instance first, so that every run of one seed draws the same
+    mismatch for the channel's devices.
+    """
+
+    def __init__(self, corner, workdir, top=TOP):
+        self.corner = corner
+        self.workdir = Path(workdir)
+        self.top = top
+        self.runs = 0
+        self.cpu = 0.0
+        self.launches = {}
+
+    @property
+    def rail(self):
+        return "vdd_pin" if self.top == DIRECT else "xdut.rail"
+
+    def deck(self, code, run, control, supply=None, encoder=False, title="whole channel"):
+        vdd = self.corner.vdd
+        therm = " ".join(f"therm{k}" for k in range(CELLS))
+        lines = [f"* {title}", self.corner.header.rstrip(), STEP_OPTIONS, self.corner.netlist.rstrip()]
+        for level in ("vernier_array", "bias_dac", "agrvernier"):
+            lines.append(f".include {ROOT / 'spice' / (level + '.spice')}")
+        lines.append(f"xdut vdd_pin 0 vref_pin ibias en clear start stop trim0 trim1 trim2 trim3 {therm} {self.top}")
+
+        # SUPPLY AND BIAS
+        lines.append(f"vsupply vdd_source 0 {supply or vdd}")
+        lines.append("rsupply vdd_source vdd_pin 0.5")
+        lines.append(f"vref vref_source 0 {self.corner.vref}")
+        lines.append("rref vref_source vref_pin 10k")
+        lines.append(f"iibias 0 ibias {self.corner.ibias}")
+        lines.append(f"ven en_source 0 {vdd}")
+        lines.append("ren en_source en 1k")
+
+        # TRIM PINS
+        for bit in range(4):
+            level = vdd if (code >> bit) & 1 else 0.0
+            lines.append(f"vtrim{bit} trim{bit}_source 0 {level}")
+            lines.append(f"rtrim{bit} trim{bit}_source trim{bit} 1k")
+
+        # EDGES
+        lines.append(edge_source("clear", "clear", vdd, run.clear_edges, initial=1).rstrip())
+        lines.append(edge_source("start", "start", vdd, run.start_edges).rstrip())
+        lines.append(edge_source("stop", "stop", vdd, run.stop_edges).rstrip())
+
+        # OPERATING POINT
+        # Nodesets near the settled rail and well help the operating point, which otherwise
+        # can fall back to a transient one (about 70 s of CPU) or fail.
+        well = 1.0 - 0.065 - 0.01733 * code
+        if self.top != DIRECT:
+            lines.append(f".nodeset v(xdut.rail)=1.0 v(xdut.xchan.nwell)={well:.3f}")
+
+        # With both arbiter outputs low, each level shifter's cross-coupled pair only holds its state,
+        # which leaves the operating point without a unique answer. The nodesets pick therm low.
+        for k in range(1, CELLS + 1):
+            lines.append(f".nodeset v(xdut.xchan.xshift{k}.node_a)={vdd} v(xdut.xchan.xshift{k}.node_ab)=0")
+
+        # THERM LOADS
+        lines.append(f".include {ROOT / 'benches' / 'include' / 'therm_loads.spice'}")
+        if encoder:
+            lines.extend(encoder_lines(vdd, run))
+        lines.append(".control")
+        lines.append(f"tran 1p {run.end_ns:.4f}n 0 {MAX_STEP_PS}p")
+        lines.extend(control)
+        lines += [".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def simulate(self, deck, expected, label):
+        self.runs += 1
+        before = cpu_seconds()
+        try:
+            return ngspice.run(deck, self.workdir / f"{self.runs:03d}_{label}", label, expected)
+        finally:
+            self.cpu += cpu_seconds() - before
+
+    # LAUNCH
+    def launch(self, code, interval_ps=0.0, supply=None, start_ns=START_NS):
+        """Both edges launched once; the stop-minus-start arrival difference at every arbiter."""
+        key = (code, round(interval_ps, 6), supply, start_ns)
+        if key not in self.launches:
+            self.launches[key] = self._launch(code, interval_ps, supply, start_ns)
+        return self.launches[key]
+
+    def _launch(self, code, interval_ps, supply, start_ns):
+        run = single(interval_ps, LAUNCH_TAIL_NS, start_ns=start_ns)
+        control, names = pin_measures(run, self.corner.vdd)
+        after = min(run.start_ns, run.stop_ns) - 0.05
+        for k in range(1, CELLS + 1):
+            for line in ("start", "stop"):
+                control.append(f"meas tran {line}{k} when v(xdut.xchan.xarray.xcell{k}.{line}_tap)=0.5 "
+                               f"rise=1 from={after}n")
+            control.append(f"let d{k} = (stop{k} - start{k})*1e12")
+            control.append(ngspice.report(f"d{k}", None))
+            names.append(f"d{k}")
+        control.append(f"meas tran rail find v({self.rail}) at={run.start_ns}n")
+        control.append(f"meas tran nwell find v(xdut.xchan.nwell) at={run.start_ns}n")
+        control.append("let well = rail - nwell")
+        control += [ngspice.report("rail", None), ngspice.report("well", None)]
+        names += ["rail", "well"]
+        values = self.simulate(self.deck(code, run, control, supply), names, f"launch_code{code}")
+        return Launch(values["pin"], np.array([values[f"d{k}"] for k in range(1, CELLS + 1)]),
+                      values["rail"], values["well"])
+
+    def step(self, code):
+        """Mean step T16/16 at a bias code, from one launch at the nominal full scale.
+
+        Cell 16's arbiter sees the pin interval less its threshold, so near full scale T16 is the pin
+        interval less its arrival difference. A launch with both edges together gives a larger slope
+        than T16/16, because there the stop line does not run on a rail that the start line has
+        already drawn down.
+        """
+        launch = self.launch(code, FULL_SCALE_PS)
+        return (launch.pin_ps - launch.difference_ps[-1]) / CELLS
+
+    def arrival_slope(self, code):
+        """Slope of the arrival differences of a launch with both edges together."""
+        launch = self.launch(code)
+        return step_from_arrivals(-launch.difference_ps, np.zeros(CELLS))
+
+    def trim(self):
+        """Bias code nearest the target step, and the steps probed on the way."""
+        return search(self.step)
+
+    # CONVERSION
+    def convert(self, code, interval_ps, encoder=False, shortest_timing=False, stop_width_ps=None,
+                supply=None, label="convert"):
+        tail = READ_AFTER_STOP_NS + (1.75 if encoder else 0.25)
+        if shortest_timing:
+            run = shortest(interval_ps, tail)
+        else:
+            run = single(interval_ps, tail, stop_width_ps)
+        control, names = pin_measures(run, self.corner.vdd)
+        vdd = self.corner.vdd
+        for k in range(CELLS):
+            control.append(f"meas tran bit{k} find v(therm{k}) at={run.read_ns}n")
+            control.append(ngspice.report(f"bit{k}", None))
+            names.append(f"bit{k}")
+        control.append(f"meas tran rail_start find v({self.rail}) at={run.start_ns}n")
+        control.append(f"meas tran rail_low min v({self.rail}) from={run.start_ns}n to={run.read_ns}n")
+        control += [ngspice.report("rail_start", None), ngspice.report("rail_low", None)]
+        names += ["rail_start", "rail_low"]
+        if encoder:
+            code_ns = run.read_ns + 1.25
+            for k in range(5):
+                control.append(f"meas tran code{k} find v(code{k}) at={code_ns}n")
+                control.append(ngspice.report(f"code{k}", None))
+                names.append(f"code{k}")
+            control.append(f"meas tran valid find v(valid) at={code_ns}n")
+            control.append(ngspice.report("valid", None))
+            names.append("valid")
+        values = self.simulate(self.deck(code, run, control, supply, encoder), names, label)
+        bits = [int(values[f"bit{k}"] > vdd / 2) for k in range(CELLS)]
+        if encoder:
+            # the encoder's outputs come back through bridges that swing 0 to 1 V
+            number = sum(int(values[f"code{k}"] > 0.5) << k for k in range(5))
+            valid = values["valid"] > 0.5
+        else:
+            number, valid = sum(bits), True
+        return Conversion(interval_ps, values["pin"], bits, number, valid,
+                          values["rail_start"], values["rail_low"])
+
+
+def pin_measures(run, vdd):
+    """Interval at the pins, from the half-supply crossings of the measured edges."""
+    after = min(run.start_ns, run.stop_ns) - 0.05
+    control = [f"meas tran start_pin when v(start)={vdd / 2} rise=1 from={after}n",
+               f"meas tran stop_pin when v(stop)={vdd / 2} rise=1 from={after}n",
+               "let pin = (stop_pin - start_pin)*1e12",
+               ngspice.report("pin", None)]
+    return control, ["pin"]
 
 
 def encoder_lines(vdd, run):
-    """The RTL encoder through d_cosim, clocked 5 ns after stop."""
+    """vernier_encoder from the RTL through d_cosim, sampling therm 5 ns after stop."""
     vvp = ROOT / "build" / "rtl" / "vernier_encoder.vvp"
     if not vvp.exists():
         raise ngspice.SimulationError(f"encoder not built: {vvp}")
-    sample_ns = run.stop_ns + READ_AFTER_STOP_NS
-    therm_msb_first = " ".join(f"therm{k}" for k in reversed(range(CELLS)))
-    digital_msb_first = " ".join(f"d_therm{k}" for k in reversed(range(CELLS)))
+    therm = " ".join(f"therm{k}" for k in reversed(range(CELLS)))
+    digital = " ".join(f"d_therm{k}" for k in reversed(range(CELLS)))
     code_bits = " ".join(f"d_code{k}" for k in reversed(range(5)))
     code_out = " ".join(f"code{k}" for k in reversed(range(5)))
     return [
-        f"vclk clk 0 pulse(0 {vdd} {sample_ns}n 50p 50p 0.45n 1n)",
+        f"vclk clk 0 pulse(0 {vdd} {run.read_ns}n 50p 50p 0.45n 1n)",
         f"vrst rst_n 0 pwl(0 0 0.2n 0 0.3n {vdd})",
         f"vsample sample 0 {vdd}",
-        f"abridge_in [clk rst_n sample {therm_msb_first}] [d_clk d_rst_n d_sample {digital_msb_first}] to_digital",
+        f"abridge_in [clk rst_n sample {therm}] [d_clk d_rst_n d_sample {digital}] to_digital",
         f".model to_digital adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
-        f"aencoder [d_clk d_rst_n d_sample {digital_msb_first}] [{code_bits} d_valid] encoder",
+        f"aencoder [d_clk d_rst_n d_sample {digital}] [{code_bits} d_valid] encoder",
         f'.model encoder d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1p',
         f"abridge_out [{code_bits} d_valid] [{code_out} valid] to_analog",
-        f".model to_analog dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p",
+        ".model to_analog dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p",
     ]
 
 
-def control(run, measures, max_step_ps=2.0):
-    lines = [".control", f"tran 0.5p {run.end_ns:.4f}n 0 {max_step_ps}p"]
-    lines += measures
-    return lines + [".endc", ".end"]
-
-
-def arrivals_measures(run, level=0.5):
-    """Rising-edge arrivals at every stage output of both lines after the measured launch."""
-    lines, names = [], []
-    after = run.start_ns - 0.05
-    for line in ("s", "f"):
-        for k in range(1, CELLS + 1):
-            name = f"t{line}{k}"
-            lines.append(f"meas tran {name} when v({ARRAY}.{line}{k})={level} rise=last from={after}n")
-            lines.append(ngspice.report(name, None))
-            names.append(name)
-    return lines, names
-
-
-def convert_measures(run, vdd, encoder):
-    read_ns = run.stop_ns + READ_AFTER_STOP_NS
-    lines, names = [], []
-    for k in range(CELLS):
-        name = f"bit{k}"
-        lines.append(f"meas tran {name} find v(therm{k}) at={read_ns}n")
-        lines.append(ngspice.report(name, None))
-        names.append(name)
-    lines.append(f"meas tran rail_start find v(xdut.rail) at={run.start_ns}n")
-    lines.append(f"meas tran rail_low min v(xdut.rail) from={run.start_ns}n to={read_ns}n")
-    names += ["rail_start", "rail_low"]
-    lines += [ngspice.report("rail_start", None), ngspice.report("rail_low", None)]
-    if encoder:
-        code_ns = read_ns + 1.25
-        for k in range(5):
-            lines.append(f"meas tran code{k} find v(code{k}) at={code_ns}n")
-            lines.append(ngspice.report(f"code{k}", None))
-            names.append(f"code{k}")
-        lines.append(f"meas tran valid find v(valid) at={code_ns}n")
-        lines.append(ngspice.report("valid", None))
-        names.append("valid")
-    return lines, names
+def thresholds_from_launches(low, high):
+    """T(k) where each arbiter's arrival difference crosses zero, interpolated between two launches."""
+    slope = (high.difference_ps - low.difference_ps) / (high.pin_ps - low.pin_ps)
+    if not np.all(np.isfinite(slope)) or np.any(slope <= 0):
+        raise MeasurementError("arrival differences do not rise with the interval")
+    return low.pin_ps - low.difference_ps / slope

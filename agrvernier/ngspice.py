@@ -4,6 +4,7 @@ import subprocess
 from pathlib import Path
 
 MARK = "@@"
+OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 VALUE_LINE = re.compile(r"^@@\s+(\S+)\s+(\S+)\s*$")
 
 
@@ -45,16 +46,38 @@ def read_values(text, expected):
 FATAL = re.compile(r"(error|failed|singular matrix|timestep too small|aborted)", re.IGNORECASE)
 
 
+# A failed homotopy step is followed by the next one, and at last by a transient operating point.
+HOMOTOPY = re.compile(r"(gmin|source) stepping failed", re.IGNORECASE)
+
+
 def check_log(text):
     for line in text.splitlines():
+        if HOMOTOPY.search(line):
+            continue
         if FATAL.search(line) and "no error" not in line.lower():
             raise SimulationError(f"ngspice: {line.strip()}")
+
+
+def spiceinit():
+    """One thread, and the kit's compiled device models, which ngspice does not load by itself."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is unset")
+    folder = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1"]
+    for model in OSDI_MODELS:
+        path = folder / model
+        if not path.exists():
+            raise SimulationError(f"missing device model {path}")
+        lines.append(f"osdi {path}")
+    return "\n".join(lines) + "\n"
 
 
 def run(deck, workdir, name, expected, minutes=30):
     """Run one deck in batch mode in its own folder and return the reported values."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(spiceinit())
     path = workdir / f"{name}.cir"
     path.write_text(deck)
     try:

@@ -226,3 +226,63 @@ Parallel netlisting
 
 Netlisting the sheets with make -j sometimes left xschem exiting 1 with no netlist. The netlists are
 now built one sheet at a time (.NOTPARALLEL in the Makefile), each with undo kept in memory.
+
+Whole-channel conversion cost
+-----------------------------
+
+One conversion of the whole channel (LDO, bias DAC, both edge captures, the array, 16 level shifters
+and the encoder in d_cosim) was timed at tt, code 7 and a 60 ps interval, from the operating point
+with clear high to the encoder's output 6.25 ns after stop (scratch runs of the deck that
+agrvernier/channel.py writes, one thread each, four runs sharing the machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - time-step control
+     - CPU (s)
+     - largest shift of an arrival difference against 1 ps (ps)
+   * - 1 ps maximum step
+     - 73.6
+     - reference
+   * - 2 ps maximum step
+     - 44.6
+     - 0.03
+   * - 3 ps maximum step
+     - 28 to 30
+     - 0.18
+   * - 10 ps maximum step
+     - 21.5
+     - 1.02
+   * - trtol 0.05, 1 ns ceiling
+     - 34 to 37
+     - 0.09
+
+The operating point alone takes 4.4 s, because ngspice needs gmin stepping on this circuit. Every
+run gives code 7. The truncation-error control with a 1 ns ceiling is the coarsest setting that keeps
+every arrival difference within 0.1 ps, and it costs less than a fixed 2 ps step, most of all in
+long quiet stretches. A run with a full-scale conversion 100 ns ahead took 121 s with it, against
+887 s at a 1 ps step. The conversion benches therefore run with trtol 0.05, a 1 ns ceiling and the
+sparse solver (12% faster than the default here).
+
+At about 35 s a conversion, the plan's CPU table does not hold: it assumed conversions near 5 s. The
+channel bench alone makes 16 conversions at each corner and mismatch sample.
+
+Operating point of the whole channel
+------------------------------------
+
+The first conversion decks needed 70 s for an operating point that failed every homotopy and fell
+back to a transient one, and some mismatch samples failed outright ("timestep too small" at the
+initial time point). With clear high both arbiter outputs are low, so each level shifter's
+cross-coupled PMOS pair only holds its state and the operating point has no unique answer. The decks
+now set nodesets on each level shifter's pair (therm low) and on the rail and well, and the operating
+point converges in about 5 s.
+
+Trim target and the rail droop
+------------------------------
+
+The first trim search took the step as the slope of the arrival differences of a launch with both
+edges together. At tt it chose code 9 with a slope of 7.59 ps, while the thresholds of the same code
+gave T16/16 = 6.82 ps. In a conversion near full scale the stop edge runs about 110 ps behind the start
+edge, on a rail that the start line has already drawn down (41 mV over the conversion), so the fast
+line slows against the slow one and the thresholds close up. The search now takes T16/16 from one
+launch at a 128 ps interval at each probe code, which is the figure that the step row holds.

@@ -40,3 +40,9 @@ def test_run_fails_on_a_broken_deck(tmp_path):
     deck = "broken\nv1 a 0 1.0\nr1 a b nosuchvalue\n.control\nop\n.endc\n.end\n"
     with pytest.raises(SimulationError):
         run(deck, tmp_path, "broken", ["half"])
+
+
+def test_check_log_passes_a_homotopy_step_that_the_next_one_recovers():
+    check_log("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n")
+    with pytest.raises(SimulationError):
+        check_log("Warning: Dynamic gmin stepping failed\nError: no convergence in transient op\n")
