@@ -286,3 +286,15 @@ gave T16/16 = 6.82 ps. In a conversion near full scale the stop edge runs about 
 edge, on a rail that the start line has already drawn down (41 mV over the conversion), so the fast
 line slows against the slow one and the thresholds close up. The search now takes T16/16 from one
 launch at a 128 ps interval at each probe code, which is the figure that the step row holds.
+
+Supply current bench
+--------------------
+
+A 0 V source in series with the ibias current source, meant to read the pin current, made the
+operating point of the whole channel fail gmin stepping, and ngspice fell back to a transient
+operating point (about 34 s of CPU against 10 s). The power bench reads the pin current from the
+current source itself and keeps the rail and well nodesets. Its 1 ns maximum step moves the charge per
+conversion by 0.3% against a 0.25 ns run (4.41 against 4.40 pC at tt, 43.60 against 43.58 uA).
+
+The charge per conversion is 4.4 pC at tt, above the 1.5 to 3 pC of the plan. About half of it is drawn
+while the lines run, before clear rises, which is what droops the rail by 41 mV during a conversion.
