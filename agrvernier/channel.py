@@ -153,15 +153,74 @@ class Channel:
         self.runs = 0
         self.cpu = 0.0
         self.launches = {}
+        self.nodes = None
 
     @property
     def rail(self):
         return "vdd_pin" if self.top == DIRECT else "xdut.rail"
 
-    def deck(self, code, run, control, supply=None, encoder=False, title="whole channel"):
+    def nodesets(self, code, therm_high=False):
+        """Nodesets for the operating point, which otherwise can fall back to a transient one (about
+        70 s of CPU) or fail under mismatch.
+
+        With clear high both arbiter outputs are low, so each level shifter's cross-coupled pair only
+        holds its state and the operating point has no unique answer. The first operating point of a
+        channel starts from the rail, the well and a chosen therm state; every later run starts from
+        the whole of that first answer.
+        """
+        vdd = self.corner.vdd
+        well = 1.0 - 0.065 - 0.01733 * code
+        guesses = {}
+        if self.nodes:
+            guesses.update(self.nodes)
+        elif self.top != DIRECT:
+            guesses["xdut.rail"] = 1.0
+        if self.top != DIRECT:
+            guesses["xdut.xchan.nwell"] = well
+        if not self.nodes:
+            for k in range(1, CELLS + 1):
+                guesses[f"xdut.xchan.xshift{k}.node_a"] = 0.0 if therm_high else vdd
+                guesses[f"xdut.xchan.xshift{k}.node_ab"] = vdd if therm_high else 0.0
+        names = sorted(guesses)
+        return [".nodeset " + " ".join(f"v({name})={guesses[name]:.6g}" for name in names[start:start + 8])
+                for start in range(0, len(names), 8)]
+
+    def operating_point(self, code, supply=None):
+        """Settle the channel once and keep every node voltage as the guess for later runs.
+
+        Fallbacks are tried in a fixed order: therm low, a 1 Tohm shunt on every node, therm high.
+        """
+        if self.nodes is not None:
+            return self.nodes
+        attempts = [("", False), (".option rshunt=1e12", False), ("", True)]
+        failures = []
+        for extra, therm_high in attempts:
+            run = single(0.0, LAUNCH_TAIL_NS)
+            deck = self.deck(code, run, ["print all"], supply, therm_high=therm_high, extra=extra,
+                             analysis="op", title="operating point")
+            self.runs += 1
+            before = cpu_seconds()
+            try:
+                log = ngspice.run_log(deck, self.workdir / f"{self.runs:03d}_operating_point", "operating_point")
+            except ngspice.SimulationError as error:
+                failures.append(str(error))
+                continue
+            finally:
+                self.cpu += cpu_seconds() - before
+            nodes = ngspice.node_voltages(log)
+            if nodes:
+                self.nodes = nodes
+                return nodes
+            failures.append("no node voltages")
+        raise ngspice.SimulationError("operating point failed: " + "; ".join(failures))
+
+    def deck(self, code, run, control, supply=None, encoder=False, title="whole channel",
+             therm_high=False, extra="", analysis="tran"):
+        if analysis == "tran" and self.nodes is None:
+            self.operating_point(code, supply)
         vdd = self.corner.vdd
         therm = " ".join(f"therm{k}" for k in range(CELLS))
-        lines = [f"* {title}", self.corner.header.rstrip(), STEP_OPTIONS, self.corner.netlist.rstrip()]
+        lines = [f"* {title}", self.corner.header.rstrip(), STEP_OPTIONS, extra, self.corner.netlist.rstrip()]
         for level in ("vernier_array", "bias_dac", "agrvernier"):
             lines.append(f".include {ROOT / 'spice' / (level + '.spice')}")
         lines.append(f"xdut vdd_pin 0 vref_pin ibias en clear start stop trim0 trim1 trim2 trim3 {therm} {self.top}")
@@ -187,23 +246,17 @@ class Channel:
         lines.append(edge_source("stop", "stop", vdd, run.stop_edges).rstrip())
 
         # OPERATING POINT
-        # Nodesets near the settled rail and well help the operating point, which otherwise
-        # can fall back to a transient one (about 70 s of CPU) or fail.
-        well = 1.0 - 0.065 - 0.01733 * code
-        if self.top != DIRECT:
-            lines.append(f".nodeset v(xdut.rail)=1.0 v(xdut.xchan.nwell)={well:.3f}")
-
-        # With both arbiter outputs low, each level shifter's cross-coupled pair only holds its state,
-        # which leaves the operating point without a unique answer. The nodesets pick therm low.
-        for k in range(1, CELLS + 1):
-            lines.append(f".nodeset v(xdut.xchan.xshift{k}.node_a)={vdd} v(xdut.xchan.xshift{k}.node_ab)=0")
+        lines.extend(self.nodesets(code, therm_high))
 
         # THERM LOADS
         lines.append(f".include {ROOT / 'benches' / 'include' / 'therm_loads.spice'}")
         if encoder:
             lines.extend(encoder_lines(vdd, run))
         lines.append(".control")
-        lines.append(f"tran 1p {run.end_ns:.4f}n 0 {MAX_STEP_PS}p")
+        if analysis == "op":
+            lines.append("op")
+        else:
+            lines.append(f"tran 1p {run.end_ns:.4f}n 0 {MAX_STEP_PS}p")
         lines.extend(control)
         lines += [".endc", ".end"]
         return "\n".join(lines) + "\n"

@@ -73,8 +73,34 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
+NODE_LINE = re.compile(r"^([A-Za-z_][^\s#=]*)\s+=\s+(\S+)\s*$")
+
+
+def node_voltages(text):
+    """Node voltages from the lines of 'print all' after an operating point; device-internal nodes
+    and branch currents (names with #) are left out."""
+    nodes = {}
+    for line in text.splitlines():
+        match = NODE_LINE.match(line.strip())
+        if not match or match.group(1).startswith("n."):
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise SimulationError(f"unparsed node voltage: {line.strip()!r}") from None
+        if value != value:
+            raise SimulationError(f"node {match.group(1)} is not a number")
+        nodes[match.group(1)] = value
+    return nodes
+
+
 def run(deck, workdir, name, expected, minutes=30):
     """Run one deck in batch mode in its own folder and return the reported values."""
+    return read_values(run_log(deck, workdir, name, minutes), expected)
+
+
+def run_log(deck, workdir, name, minutes=30):
+    """Run one deck in batch mode in its own folder and return its checked log."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(spiceinit())
@@ -90,4 +116,4 @@ def run(deck, workdir, name, expected, minutes=30):
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {done.returncode}")
     check_log(log)
-    return read_values(log, expected)
+    return log

@@ -274,8 +274,12 @@ The first conversion decks needed 70 s for an operating point that failed every 
 back to a transient one, and some mismatch samples failed outright ("timestep too small" at the
 initial time point). With clear high both arbiter outputs are low, so each level shifter's
 cross-coupled PMOS pair only holds its state and the operating point has no unique answer. The decks
-now set nodesets on each level shifter's pair (therm low) and on the rail and well, and the operating
-point converges in about 5 s.
+first set nodesets on each level shifter's pair (therm low) and on the rail and well, and the nominal
+operating point converged in about 5 s. Three of the five mismatch samples at tt still failed. Each
+channel now settles once in an operating-point run (therm low, then a 1 Tohm shunt on every node, then
+therm high, in that order) and every later deck of the same corner and sample takes all of that
+answer's node voltages as nodesets. Sample 3, which had failed, then fell back to a transient
+operating point once (139 s of CPU) and converged directly in every later run.
 
 Trim target and the rail droop
 ------------------------------

@@ -1,6 +1,6 @@
 import pytest
 
-from agrvernier.ngspice import SimulationError, check_log, read_values, run
+from agrvernier.ngspice import SimulationError, check_log, node_voltages, read_values, run
 
 
 def test_read_values_parses_reported_lines():
@@ -46,3 +46,16 @@ def test_check_log_passes_a_homotopy_step_that_the_next_one_recovers():
     check_log("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n")
     with pytest.raises(SimulationError):
         check_log("Warning: Dynamic gmin stepping failed\nError: no convergence in transient op\n")
+
+
+def test_node_voltages_keep_nodes_and_drop_device_internals():
+    text = ("xdut.rail = 1.004e+00\nn.xdut.xm1.nsg13_lv_pmos#gp = 0.2\nvsupply#branch = -4e-05\n"
+            "therm3 = 1.2e+00\nTotal analysis time (seconds) = 5.7\n")
+    assert node_voltages(text) == {"xdut.rail": 1.004, "therm3": 1.2}
+
+
+def test_node_voltages_refuse_a_garbled_value():
+    with pytest.raises(SimulationError):
+        node_voltages("xdut.rail = nan\n")
+    with pytest.raises(SimulationError):
+        node_voltages("xdut.rail = 1.0x\n")
