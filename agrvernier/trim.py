@@ -4,6 +4,9 @@ from .measure import MeasurementError, TARGET_STEP_PS
 
 CODES = 16
 
+# A bracket of exactly the resolution can come out wider by a rounding error.
+ROUNDING = 1e-9
+
 
 def search(probe, target_ps=TARGET_STEP_PS, probes=4):
     """Bias code whose step lies nearest the target.
@@ -73,34 +76,57 @@ class Thresholds:
             raise MeasurementError(f"threshold {cell} is not monotonic: low bit at {low}, high at {high}")
         return 0.5 * (low + high)
 
-    def next_interval(self, cell, guess_ps, reach_ps):
-        """Next interval to try for one cell: bracket the guess first, then bisect."""
+    def next_interval(self, cell, guess_ps, step_ps):
+        """Next interval to try for one cell: the guess, then one step to the side its bit points to,
+        then steps that double until the threshold is bracketed, then bisection."""
         low, high = self.below[cell - 1], self.above[cell - 1]
-        if low is None and high is None:
-            return guess_ps - reach_ps
-        # expand by doubling the distance from the guess until the threshold is bracketed
-        if low is None:
-            return min(guess_ps - reach_ps, guess_ps - 2 * max(reach_ps, guess_ps - high))
-        if high is None:
-            return max(guess_ps + reach_ps, guess_ps + 2 * max(reach_ps, low - guess_ps))
-        return 0.5 * (low + high)
+        if low is not None and low >= guess_ps:
+            outward = guess_ps + max(step_ps, 2 * (low - guess_ps))
+            return outward if high is None else min(outward, 0.5 * (low + high))
+        if high is not None and high <= guess_ps:
+            outward = guess_ps - max(step_ps, 2 * (guess_ps - high))
+            return outward if low is None else max(outward, 0.5 * (low + high))
+        return guess_ps
+
+
+def expected_error(errors, cell, nearest=4):
+    """Error of a cell's guess, from the errors {cell: found - guess} of the thresholds found.
+
+    The error is mostly common to every cell and changes slowly along the line, so a line is drawn
+    through the errors of the nearest cells found. With fewer than three of them, their mean is taken,
+    since a line through two brackets half a resolution wide each would swing too far.
+    """
+    near = sorted(errors, key=lambda other: abs(other - cell))[:nearest]
+    if not near:
+        return 0.0
+    values = [errors[other] for other in near]
+    if len(near) < 3:
+        return float(np.mean(values))
+    slope, offset = np.polyfit(near, values, 1)
+    return float(slope * cell + offset)
 
 
 def bracket(convert, cells, guesses_ps, resolution_ps, reach_ps, budget, thresholds=None):
     """Bracket the listed cells' thresholds to the resolution, within a conversion budget.
 
-    convert(interval_ps) returns the 16 bits of one conversion. The guess of a cell is moved by the
-    mean error of the thresholds already found, since most of that error is common to every cell.
+    convert(interval_ps) returns the 16 bits of one conversion. reach_ps is the step from the guess
+    to a cell's second conversion, so a reach equal to the resolution brackets a guess that is right
+    to within the resolution with two conversions. The guess of a cell is moved by the error that
+    the thresholds already found predict for it (expected_error).
     """
+    if not (resolution_ps > 0 and reach_ps > 0):
+        raise MeasurementError(f"resolution {resolution_ps} and reach {reach_ps} must be positive")
     found = thresholds or Thresholds()
-    shift = []
+    errors = {}
     for cell in cells:
-        while found.width(cell) > resolution_ps:
+        guess = guesses_ps[cell] + expected_error(errors, cell)
+        if not np.isfinite(guess):
+            raise MeasurementError(f"guess for threshold {cell} is {guess}")
+        while found.width(cell) > resolution_ps * (1 + ROUNDING):
             if found.conversions >= budget:
                 raise MeasurementError(f"threshold {cell} still {found.width(cell):.3g} ps wide "
                                        f"after {budget} conversions")
-            guess = guesses_ps[cell] + (float(np.mean(shift)) if shift else 0.0)
             interval = found.next_interval(cell, guess, reach_ps)
             found.record(interval, convert(interval))
-        shift.append(found.value(cell) - guesses_ps[cell])
+        errors[cell] = found.value(cell) - guesses_ps[cell]
     return found

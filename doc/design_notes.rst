@@ -7,10 +7,23 @@ Threshold bracketing cost
 -------------------------
 
 The first bracketing search took six conversions a threshold on a synthetic transfer curve with a
-common 1.3 ps offset, against three or four in the plan. The cause is the bisection from a bracket of
-plus and minus the reach. The fix, not yet made, is to take the common offset from one threshold and
-then confirm each other threshold with two conversions at the predicted value plus and minus half the
-resolution.
+common 1.3 ps offset, against three or four in the plan, because it bisected from a bracket of plus and
+minus the reach. Two more faults turned up on the way to a fix:
+
+- A low bit left for cell k+1 by an earlier cell's conversion, far below the guess, was paired with the
+  new high bit, and the search bisected across a whole LSB (64 conversions on the synthetic curve). The
+  next interval is now the outward step from the guess whenever that lies inside the bracket, and the
+  search bisects only when the midpoint is the tighter choice.
+- Correcting every guess by the mean error of the thresholds found lagged behind an error that changes
+  along the line. At tt a third launch showed the two-launch estimate off by +0.1 to +0.4 ps on cells 1
+  to 8 and down to -0.6 ps on cells 9 to 16. Each guess is now corrected by a line through the errors of
+  the four nearest thresholds found.
+
+The synthetic curve now takes 36 conversions (tests/test_trim.py). At tt the sweep bench bracketed all
+16 thresholds with 32 conversions, one on either side of each, which is the least the method can use.
+Setting the first resolution from the launches' LSB left every bracket just over 0.05 of the smaller
+LSB that the conversions give, so the first brackets are made 5% finer and any bracket still too wide is
+halved.
 
 Well-buffer follower error
 --------------------------
