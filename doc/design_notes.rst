@@ -315,3 +315,16 @@ conversion by 0.3% against a 0.25 ns run (4.41 against 4.40 pC at tt, 43.60 agai
 
 The charge per conversion is 4.4 pC at tt, above the 1.5 to 3 pC of the plan. About half of it is drawn
 while the lines run, before clear rises, which is what droops the rail by 41 mV during a conversion.
+
+Stepping supply and the well bias
+---------------------------------
+
+The first supply_step run started the square wave from its low level and gave 0.086 LSB (1.50 LSB on
+the lines fed from the supply), with a common shift of 0.35 to 0.7 ps on every phase. The well bias
+takes microseconds to settle, so one period after an operating point at 1.15 V the regulated bias still
+sat 0.5 to 0.9 mV above its value at 1.2 V, and the direct one 7.7 mV below. Every wave now starts
+midway between its levels, from where the well is within 0.1 mV of its value after 2 us of steps after
+one period (scratch run of the idle channel at tt), and the bench gives 0.025 LSB (1.14 LSB direct).
+
+Each launch of the whole channel costs 30 to 37 s of CPU, and the stepped shortest-timing conversion
+about 130 s, so the bench takes about 25 CPU-minutes a corner (tt).
