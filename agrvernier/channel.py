@@ -28,6 +28,7 @@ READ_AFTER_STOP_NS = 5.0
 LAUNCH_TAIL_NS = 3.0
 CYCLE_NS = 200.0
 FULL_SCALE_PS = 16 * 8.0
+RETRY_AIDS = ({}, {"extra": ".option rshunt=1e12"}, {"whole": False})
 CLEAR_WIDTH_NS = 20.0
 CLEAR_TO_START_NS = 100.0
 
@@ -159,7 +160,7 @@ class Channel:
     def rail(self):
         return "vdd_pin" if self.top == DIRECT else "xdut.rail"
 
-    def nodesets(self, code, therm_high=False):
+    def nodesets(self, code, therm_high=False, whole=True):
         """Nodesets for the operating point, which otherwise can fall back to a transient one (about
         70 s of CPU) or fail under mismatch.
 
@@ -171,13 +172,14 @@ class Channel:
         vdd = self.corner.vdd
         well = 1.0 - 0.065 - 0.01733 * code
         guesses = {}
-        if self.nodes:
-            guesses.update(self.nodes)
+        known = self.nodes if whole else None
+        if known:
+            guesses.update(known)
         elif self.top != DIRECT:
             guesses["xdut.rail"] = 1.0
         if self.top != DIRECT:
             guesses["xdut.xchan.nwell"] = well
-        if not self.nodes:
+        if not known:
             for k in range(1, CELLS + 1):
                 guesses[f"xdut.xchan.xshift{k}.node_a"] = 0.0 if therm_high else vdd
                 guesses[f"xdut.xchan.xshift{k}.node_ab"] = vdd if therm_high else 0.0
@@ -215,7 +217,7 @@ class Channel:
         raise ngspice.SimulationError("operating point failed: " + "; ".join(failures))
 
     def deck(self, code, run, control, supply=None, encoder=False, title="whole channel",
-             therm_high=False, extra="", analysis="tran"):
+             therm_high=False, extra="", analysis="tran", whole=True):
         if analysis == "tran" and self.nodes is None:
             self.operating_point(code, supply)
         vdd = self.corner.vdd
@@ -246,7 +248,7 @@ class Channel:
         lines.append(edge_source("stop", "stop", vdd, run.stop_edges).rstrip())
 
         # OPERATING POINT
-        lines.extend(self.nodesets(code, therm_high))
+        lines.extend(self.nodesets(code, therm_high, whole))
 
         # THERM LOADS
         lines.append(f".include {ROOT / 'benches' / 'include' / 'therm_loads.spice'}")
@@ -261,13 +263,24 @@ class Channel:
         lines += [".endc", ".end"]
         return "\n".join(lines) + "\n"
 
-    def simulate(self, deck, expected, label):
-        self.runs += 1
-        before = cpu_seconds()
-        try:
-            return ngspice.run(deck, self.workdir / f"{self.runs:03d}_{label}", label, expected)
-        finally:
-            self.cpu += cpu_seconds() - before
+    def simulate(self, build, expected, label):
+        """Run a deck, and again with the next convergence aid if the run fails.
+
+        Under mismatch an operating point that starts from the first answer can still run into NaN,
+        so the aids are tried in a fixed order: the first answer's nodesets, the same with a 1 Tohm
+        shunt on every node, and the rail, well and therm nodesets alone.
+        """
+        failures = []
+        for aid in RETRY_AIDS:
+            self.runs += 1
+            before = cpu_seconds()
+            try:
+                return ngspice.run(build(**aid), self.workdir / f"{self.runs:03d}_{label}", label, expected)
+            except ngspice.SimulationError as error:
+                failures.append(str(error))
+            finally:
+                self.cpu += cpu_seconds() - before
+        raise ngspice.SimulationError(f"{label} failed with every convergence aid: " + "; ".join(failures))
 
     # LAUNCH
     def launch(self, code, interval_ps=0.0, supply=None, start_ns=START_NS):
@@ -293,7 +306,8 @@ class Channel:
         control.append("let well = rail - nwell")
         control += [ngspice.report("rail", None), ngspice.report("well", None)]
         names += ["rail", "well"]
-        values = self.simulate(self.deck(code, run, control, supply), names, f"launch_code{code}")
+        values = self.simulate(lambda **aid: self.deck(code, run, control, supply, **aid), names,
+                               f"launch_code{code}")
         return Launch(values["pin"], np.array([values[f"d{k}"] for k in range(1, CELLS + 1)]),
                       values["rail"], values["well"])
 
@@ -344,7 +358,7 @@ class Channel:
             control.append(f"meas tran valid find v(valid) at={code_ns}n")
             control.append(ngspice.report("valid", None))
             names.append("valid")
-        values = self.simulate(self.deck(code, run, control, supply, encoder), names, label)
+        values = self.simulate(lambda **aid: self.deck(code, run, control, supply, encoder, **aid), names, label)
         bits = [int(values[f"bit{k}"] > vdd / 2) for k in range(CELLS)]
         if encoder:
             # the encoder's outputs come back through bridges that swing 0 to 1 V

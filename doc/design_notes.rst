@@ -292,7 +292,11 @@ operating point converged in about 5 s. Three of the five mismatch samples at tt
 channel now settles once in an operating-point run (therm low, then a 1 Tohm shunt on every node, then
 therm high, in that order) and every later deck of the same corner and sample takes all of that
 answer's node voltages as nodesets. Sample 3, which had failed, then fell back to a transient
-operating point once (139 s of CPU) and converged directly in every later run.
+operating point once (139 s of CPU) and converged directly in every later run. In sample 2 a later
+deck (code 7, after the first answer at code 8) still ran into NaN at the bias mirror's enable inverter
+and failed. A failed deck is now run again with a 1 Tohm shunt on every node, and then with the rail,
+well and therm nodesets alone, in that order. The sample 2 deck passed on the second aid (62 s of CPU
+for the operating point and both tries).
 
 Trim target and the rail droop
 ------------------------------
