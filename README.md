@@ -102,21 +102,27 @@ row and part not yet built or not yet met, with its reason.
 
 ## Commands
 
-Pass the tests and run the sign-off on a fresh machine:
+On a fresh machine with the tools below, the tests and the sign-off run with
 
 ```
 bash .ci/run
+```
+
+and one conversion sweep at typical, which trims the channel and prints the code at each of the 16 code
+centres (`code_at_0` to `code_at_15`) as the encoder gives it, runs with
+
+```
+python3 -m pip install numpy && make codes
 ```
 
 Design runs outside CI:
 
 | command | what it runs |
 |---|---|
+| `make codes` | the channel bench at tt without mismatch samples |
 | `make cell-chain` | step at codes 0, 7 and 15 on a short chain of cells, at tt and the four crossings of ss and ff with -40 and 85 C |
 | `make array-corners` | T1 and the arrival difference at cell 1's arbiter for a 60 ps interval at the pins, at each corner |
 | `signoff sim signoff/agrvernier.toml BENCH --corner tt` | one bench at one corner |
-
-A conversion sweep at typical that prints the 16 codes waits for the channel bench.
 
 ## Layout of the repository
 
