@@ -179,6 +179,9 @@ class Channel:
             guesses["xdut.rail"] = 1.0
         if self.top != DIRECT:
             guesses["xdut.xchan.nwell"] = well
+        else:
+            # the well bias of the direct copy is ratiometric to vdd
+            guesses["xdut.xchan.nwell"] = vdd * well
         if not known:
             for k in range(1, CELLS + 1):
                 guesses[f"xdut.xchan.xshift{k}.node_a"] = 0.0 if therm_high else vdd

@@ -332,3 +332,12 @@ one period (scratch run of the idle channel at tt), and the bench gives 0.025 LS
 
 Each launch of the whole channel costs 30 to 37 s of CPU, and the stepped shortest-timing conversion
 about 130 s, so the bench takes about 25 CPU-minutes a corner (tt).
+
+Operating point of the direct copy
+----------------------------------
+
+In the first CI run the direct copy (lines on vdd) failed every operating point at slow with the
+supply at 1.18 V (therm low, shunt and therm high in turn, each ending in "timestep too small"), so the
+supply_step bench gave no figure there. A nodeset of the well at its ratiometric value (vdd times
+0.779 at code 9) together with the 1 Tohm shunt converged by dynamic gmin stepping. The direct copy's
+decks now carry that well nodeset, and the shunt is the second aid.

@@ -77,7 +77,9 @@ reset, both lines are low and every arbiter rests with both outputs high. The no
 with start and stop low, and the first rising edge on each input sets its latch, which holds its line
 high for the rest of the conversion. therm is read from 5 ns after stop until clear rises again.
 
-The reset draws its charge from the rail when clear rises, so the timing has two minimums:
+A conversion draws about 4.4 pC from the rail at tt (power bench). About half of it is drawn while
+the lines run, which droops the rail by about 41 mV within the conversion (channel bench), and the rest
+when clear rises. The reset's share must settle before the next start, so the timing has two minimums:
 
 | rule | minimum |
 |---|---|
@@ -87,7 +89,8 @@ The reset draws its charge from the rail when clear rises, so the timing has two
 
 A 3 pC draw leaves the rail about 40 mV low 5 ns later and within 0.07% of its value 100 ns later at
 tt, slow and fast (reset_droop bench on the LDO schematic), which is why start may not follow clear more
-closely.
+closely. The channel, sweep and supply_step benches each run one full-scale conversion at these
+minimums, one cycle after a full-scale conversion, at every corner.
 
 The forward body bias is 65 mV + 17.33 mV x code below the rail. Code 7 or 8 is nominal at tt, and the
 code for each corner comes from the project's trim search.
