@@ -341,3 +341,43 @@ supply at 1.18 V (therm low, shunt and therm high in turn, each ending in "times
 supply_step bench gave no figure there. A nodeset of the well at its ratiometric value (vdd times
 0.779 at code 9) together with the 1 Tohm shunt converged by dynamic gmin stepping. The direct copy's
 decks now carry that well nodeset, and the shunt is the second aid.
+
+CPU of the conversion benches in CI
+-----------------------------------
+
+The first clean-clone CI run with every conversion bench (commit 14eb2fa, `bash .ci/run`, eight
+cores) printed each command bench's own CPU (cpu_s, the sum of its ngspice runs). Against the plan's
+table, in CPU-minutes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - plan
+     - CI
+   * - channel
+     - 3 corners + 5 samples
+     - 16
+     - 137.5 (tt 14.0, slow 29.2, fast 14.8, samples 12.9 to 22.8)
+   * - trim
+     - 3
+     - 5
+     - 10.5 (tt 2.7, slow 5.5, fast 2.3)
+   * - sweep
+     - 3
+     - 12
+     - 87.6 (tt 21.4, slow 46.8, fast 19.5)
+   * - supply_step
+     - 3
+     - 20
+     - 51.3 at tt and fast (25.9 and 25.3); the slow run was stopped after its direct copy failed
+       every operating point (see above), its regulated part having taken about as long as tt
+
+Counting the slow supply_step run at about 50, the conversion benches need about 335 CPU-minutes
+against about 53 in the plan, and the whole of CI well over the 150 it aims at. The plan assumed
+conversions near 5 s, and one costs 30 to 37 s at tt and about twice that at slow. The slow corner
+also sets the wall time (the slow sweep alone took 47 minutes). The count of conversions is already at
+the method's floor in the sweep (two a threshold), so the cost has to come from each run, and most of
+each time point solves the whole channel of 712 transistors. The miss stays listed as
+ci_budget.

@@ -18,20 +18,25 @@ it. A status of open means that the covering run does not exist yet or does not 
      - serious
      - The well-bias range moves the step by about 2.2 ps if only half the slow stage is PMOS-driven.
      - The slow stage is skewed so that its body-biased pull-up carries at least 80% of its delay.
-     - trim bench at every corner, cell trim-gain run at five crossings
-     - open
+     - cell trim-gain run at five crossings (make cell-chain); trim bench in CI: code 7 at tt, 9 at
+       slow and 3 at fast, every step within 6.5 to 9.5 ps (schematic)
+     - closed on the schematic
    * - DR2
      - serious
      - A bisection per threshold costs too many whole-channel conversions.
      - One launch transient a probe code, step from the arrival slope, thresholds bracketed round the prediction.
-     - tests/test_trim.py (the bracketing still takes six conversions a threshold, a listed miss)
-     - open
+     - tests/test_trim.py (36 conversions on the synthetic curve); the sweep bench brackets the 16
+       thresholds with 32 conversions at each corner in CI; each launch or conversion still costs 30 to
+       37 s of CPU (ci_budget in signoff/pending)
+     - search cost closed; CPU open
    * - DR3
      - serious
      - Switching charge droops the rail by 30 to 60 mV.
      - 200 ns shortest cycle, 50 pF rail capacitor, droop carried by the model.
-     - power bench charge per conversion, channel bench rail droop
-     - open
+     - power bench: 4.4 pC a conversion at tt, above the 1.5 to 3 pC assumed, 43.6 uA at 1 MHz;
+       channel bench: the rail droops 41 mV within a conversion at tt and every code centre still
+       gives its code at tt, slow and fast; the model that carries the bow is not built
+     - open (model)
    * - DR4
      - serious
      - A high-gain OTA leaves the LDO with about 8 degrees of margin, and a pass device in triode loses rejection.
@@ -63,34 +68,41 @@ it. A status of open means that the covering run does not exist yet or does not 
      - moderate
      - A short stop pulse leaves the edge latch balanced.
      - Stop pulses of at least 200 ps.
-     - channel bench cases at 60 and 150 ps
-     - open
+     - channel bench cases at the centre of code 8: 150 ps gives 8 at every corner, 60 ps gives 15 at
+       tt and 16 at slow (8 at fast), listed as stop_pulse_60ps
+     - 200 ps rule stands; 60 ps case listed
    * - DR9
      - moderate
      - Skew between the input paths shifts every code unseen.
      - Thresholds against the pin interval, DNL over 16 codes with T0 = 0, equal latch loads.
-     - sweep and channel benches; agrvernier/measure.py dnl with tests
-     - open
+     - sweep bench in CI: DNL over 16 codes with T0 = 0 is 0.16 / 0.06 / 0.28 LSB at tt / slow /
+       fast, code 0 the worst at tt (T1 = 9.6 ps against an LSB of 8.27 ps); channel bench intervals
+       at the measured code centres
+     - closed on the schematic
    * - DR10
      - moderate
      - CI would overrun 150 CPU-minutes.
      - Benches budgeted by sign-off's counting, faults on short rows.
-     - CI log totals
+     - conversion benches' CPU from the CI log, recorded in the design notes: about 335 CPU-minutes
+       against 150 (ci_budget in signoff/pending)
      - open
    * - DR11
      - moderate
      - The direct copy's well bias passes 350 mV at high codes.
      - The supply-step bench lowers the code on the direct copy and records it.
-     - supply_step bench
-     - open
+     - supply_step bench: at tt and fast the regulated code (7 and 3) keeps the direct copy's forward
+       bias at 235 mV or less at the top of the step, so no lowering was needed there; the bench
+       prints the code and bias it used
+     - closed on the schematic
    * - R2-1
      - serious
      - A clear pulse just before start leaves the rail drooped when the conversion starts.
      - A minimum clear width and clear-to-start time, with the measured conversion preceded by a full-scale one at those minimums.
      - reset_droop bench on the LDO (3 pC in 1 ns): 36 to 44 mV low 5 ns after the draw and within
-       0.07% 100 ns after it at tt, slow and fast; channel, sweep and supply_step runs at both minimums
-       are not built yet
-     - open
+       0.07% 100 ns after it at tt, slow and fast; the channel, sweep and supply_step benches each run
+       a full-scale conversion one cycle after another at both minimums at every corner, and every one
+       gave code 15 in CI (the supply_step one with the supply stepping)
+     - closed on the schematic
    * - SR1
      - serious
      - On a chain of five first-cut cells the step spread 2.4 times across corners at a fixed code, and
@@ -99,8 +111,9 @@ it. A status of open means that the covering run does not exist yet or does not 
      - The step tracks the stage delay as a ratio. The body-biased pull-up carries most of the slow
        delay, the tt step sits at code 7 or 8, and the span is at least 2.5 at every corner.
      - make cell-chain: span 4.9 to 13.6 and 8 +/- 0.5 ps reached at all five points between codes 3
-       and 10 (design notes); the corner spread at a fixed code is 1.75 to 1.91; trim bench not built
-     - open
+       and 10 (design notes); the corner spread at a fixed code is 1.75 to 1.91 (listed as
+       cell_corner_spread); the trim bench lands tt at code 7 and every corner within the step row
+     - locked rows met on the schematic; spread aim open
    * - SR2
      - serious
      - With taps on unequally loaded inner nodes and a first stage that has almost no step, cell 1's
@@ -118,8 +131,9 @@ it. A status of open means that the covering run does not exist yet or does not 
      - The maximum step of each transient bench is set by an accuracy check on one figure at two
        settings.
      - accuracy checks recorded in the design notes: cell chain at 5 ps, array at 3 ps (50 ps moved T16
-       by 1.8 ps with the same bits), startup at 20 ns; CPU per conversion bench not built
-     - open
+       by 1.8 ps with the same bits), startup at 20 ns, whole-channel conversions with truncation-error
+       control (trtol 0.05, 1 ns ceiling: arrival differences within 0.09 ps of a 1 ps run)
+     - closed
    * - SR4
      - moderate
      - The test target built the RTL but not the xschem netlists, so benches could read missing or
@@ -133,30 +147,31 @@ it. A status of open means that the covering run does not exist yet or does not 
        rail 30 to 60 mV low at start, about 0.75 to 1.5 LSB at full scale.
      - clear stays high for at least 20 ns, and start and stop rise no sooner than 100 ns after clear
        rose. The channel, sweep and supply_step benches run a full-scale conversion at both minimums.
-     - reset_droop bench (as R2-1); channel, sweep and supply_step benches (not built); the deck
-       builder holds both minimums
-     - open
+     - reset_droop bench and the channel, sweep and supply_step benches (as R2-1)
+     - closed on the schematic
    * - RV1
      - serious
      - Two spare codes at each end with tt at code 7 or 8 leave room for a corner spread of only 1.58,
        while a step that tracks the stage delay still spreads about 1.7.
      - The budget is a span of at least 2.5 at every corner and a corner spread of at most about 1.7,
        with the locked rows ahead of the spare codes.
-     - make cell-chain (as SR1); trim bench not built
-     - open
+     - make cell-chain (as SR1); trim bench (as DR1)
+     - locked rows met on the schematic
    * - RV2
      - serious
      - With taps on the inner nodes cell k has seen k-1 steps and half of stage k, so T1 falls near 0 to
        3 ps and codes 0 to 7 read one high at the code centres.
      - Taps after the body-biased transition, at the stage outputs, so that T1 lies near 1 LSB.
-     - make array-corners (as SR2); sweep and channel benches not built
-     - open
+     - make array-corners (as SR2); sweep bench T1 = 9.6 ps (1.16 LSB) at tt; channel bench gives every
+       code at its centre at tt, slow and fast
+     - closed on the schematic
    * - RV3
      - serious
      - At 15 s a 112 ns run the conversion benches alone would need about 130 CPU-minutes.
      - Conversions of about 10 ns from the operating point, the shortest timing once per corner and
        bench, thresholds from tap-arrival differences confirmed by a conversion on either side.
-     - one timed whole-channel conversion and the CI log (not built)
+     - one whole-channel conversion timed at tt (about 35 s of CPU, design notes); the CI log puts the
+       conversion benches near 335 CPU-minutes
      - open
    * - RV4
      - moderate
