@@ -381,3 +381,7 @@ also sets the wall time (the slow sweep alone took 47 minutes). The count of con
 the method's floor in the sweep (two a threshold), so the cost has to come from each run, and most of
 each time point solves the whole channel of 712 transistors. The miss stays listed as
 ci_budget.
+
+The clean-clone CI run of commit 9a88d80, with the direct copy's well nodeset, passed (SIGNOFF OPEN,
+15 of 22 row items met, the rest pending). It took 46.6 minutes of wall time and 328.7 CPU-minutes
+(user time of `bash .ci/run`). Its slow supply_step run took 48.6 CPU-minutes and its slow sweep 45.2.

@@ -90,9 +90,9 @@ it. A status of open means that the covering run does not exist yet or does not 
      - moderate
      - The direct copy's well bias passes 350 mV at high codes.
      - The supply-step bench lowers the code on the direct copy and records it.
-     - supply_step bench: at tt and fast the regulated code (7 and 3) keeps the direct copy's forward
-       bias at 235 mV or less at the top of the step, so no lowering was needed there; the bench
-       prints the code and bias it used
+     - supply_step bench: the regulated code (7, 9 and 3 at tt, slow and fast) keeps the direct
+       copy's forward bias at or below 264 mV at the top of the step, so no lowering was needed; the
+       bench prints the code and bias it used
      - closed on the schematic
    * - R2-1
      - serious

@@ -21,40 +21,46 @@ forward body bias that this gives trims the step at each corner.
 
 ## Results
 
-Figures from `make test` (which runs `signoff run signoff/agrvernier.toml`) on a clean clone, on the
-schematics with estimated wire loads. Where a row is judged at several loads or codes, the worst of them
-is given. Rows without a bench yet stand in signoff/pending with their reason. No layout exists yet, so
-no figure comes from an extracted netlist.
+Figures from `bash .ci/run` on a clean clone of commit 9a88d80 (`make test`, which runs `signoff run
+signoff/agrvernier.toml`), on the schematics with estimated wire loads. Where a row is judged at
+several loads or codes, or over mismatch samples, the worst of them is given. No layout exists yet, so
+no figure comes from an extracted netlist, and the rows that the specification holds on the extracted
+array (step, dnl) are met on the schematic only. Rows without a bench stand in signoff/pending with
+their reason.
 
-| row | limit | tt | slow | fast | source |
-|---|---|---|---|---|---|
-| step | 6.5 to 9.5 ps after trim | pending | pending | pending | extracted array (not drawn) |
-| dnl | at most 0.6 LSB | pending | pending | pending | extracted array (not drawn) |
-| inl | at most 1 LSB at 3 sigma | pending | pending | pending | model (not built) |
-| code_error | at most 0.5 LSB | pending | pending | pending | transistors |
-| code_error_direct (stretch) | recorded | pending | pending | pending | transistors |
-| psrr | at least 20 dB at 10 MHz | 32.7 dB | 27.3 dB | 34.2 dB | schematic |
-| ldo_pm | at least 45 deg | 63.0 deg | 62.5 deg | 65.6 deg | schematic |
-| supply_current | at most 80 uA | pending | | | transistors |
-| noise (stretch) | at most 0.5 LSB rms | pending | pending | pending | model (not built) |
-| function_tt, function | no wrong code | pending | pending | pending | transistors |
-| function_mismatch | at most 1 LSB | pending | | | transistors |
-| fbb_low | at least 50 mV | 67.0 mV | 72.0 mV | 62.4 mV | schematic |
-| fbb_high | at most 350 mV | 322.5 mV | 324.6 mV | 320.4 mV | schematic |
-| nominal_code | 7 or 8 | pending | | | transistors |
-| well_buffer_pm | at least 45 deg | 89.4 deg | 88.2 deg | 89.8 deg | schematic |
-| startup | at most 10 us | 2.39 us | 2.66 us | 2.13 us | schematic |
-| rail | 0.97 to 1.03 V | 1.004 V | 0.999 V | 1.009 V | schematic |
-| startup_fbb | at most 350 mV | 322.5 mV | 324.6 mV | 320.5 mV | schematic |
-| model_agreement | at most 0.5 LSB | pending | pending | pending | model (not built) |
-| logic_bench, logic_reset, logic_route, logic_slack | none failing, no negative slack | pending | | | RTL and flow |
+| row | limit | tt | slow | fast | source | bench |
+|---|---|---|---|---|---|---|
+| step | 6.5 to 9.5 ps after trim | 8.27 ps | 8.20 ps | 7.95 ps | schematic (array not drawn) | trim |
+| dnl | at most 0.6 LSB | 0.16 LSB | 0.06 LSB | 0.28 LSB | schematic (array not drawn) | sweep |
+| inl | at most 1 LSB at 3 sigma | pending | pending | pending | model (not built) | |
+| code_error | at most 0.5 LSB | 0.03 LSB | 0.13 LSB | 0.09 LSB | schematic | supply_step |
+| code_error_direct (stretch) | recorded | 1.14 LSB | 3.55 LSB | 2.40 LSB | schematic | supply_step |
+| psrr | at least 20 dB at 10 MHz | 32.7 dB | 27.3 dB | 34.2 dB | schematic | psrr |
+| ldo_pm | at least 45 deg | 63.0 deg | 62.5 deg | 65.6 deg | schematic | ldo_ac |
+| supply_current | at most 80 uA | 43.6 uA | | | schematic | power |
+| noise (stretch) | at most 0.5 LSB rms | pending | pending | pending | model (not built) | |
+| function_tt | no wrong code at tt | 0 | | | schematic | channel |
+| function | no wrong code | 0 | 0 | 0 | schematic | channel |
+| function_mismatch | at most 1 LSB over 5 samples | 2 LSB (unmet, pending) | | | schematic | channel |
+| fbb_low | at least 50 mV | 67.0 mV | 72.0 mV | 62.4 mV | schematic | bias |
+| fbb_high | at most 350 mV | 322.5 mV | 324.6 mV | 320.4 mV | schematic | bias |
+| nominal_code | 7 or 8 | 7 | | | schematic | trim |
+| well_buffer_pm | at least 45 deg | 89.4 deg | 88.2 deg | 89.8 deg | schematic | bias_ac |
+| startup | at most 10 us | 2.39 us | 2.66 us | 2.13 us | schematic | startup |
+| rail | 0.97 to 1.03 V | 1.004 V | 0.999 V | 1.009 V | schematic | startup |
+| startup_fbb | at most 350 mV | 322.5 mV | 324.6 mV | 320.5 mV | schematic | startup |
+| model_agreement | at most 0.5 LSB | pending | pending | pending | model (not built) | |
+| logic_bench, logic_reset, logic_route, logic_slack | none failing, no negative slack | pending | | | RTL and flow (not built) | |
 
-The startup bench also gives the idle current from vdd (37.9, 30.0 and 48.3 uA at tt, slow and fast,
+The trim search sets the bias code to 7 at tt, 9 at slow and 3 at fast. The channel bench also gives the
+rail droop within a conversion (41 mV at tt) and runs one full-scale conversion at the shortest timing
+at each corner, which gives code 15. A stop pulse of 60 ps, narrower than the 200 ps the pins ask for,
+gives a wrong code at tt and slow (listed). The power bench gives 4.4 pC from the rail per conversion at
+tt. The startup bench gives the idle current from vdd (37.9, 30.0 and 48.3 uA at tt, slow and fast,
 with ibias apart) and shows the well never below 0 V. The step on a short chain of cells reaches
-8 +/- 0.5 ps at every corner and crossing (`make cell-chain`, tt step at code 7 to 8), and the array
-bench puts T1 at 1.05, 0.99 and 1.18 LSB at tt, slow and fast (`make array-corners`; T1 is the pin
-interval less the arrival difference at cell 1's arbiter inputs, taking the arbiter's offset as zero). Both are
-schematic runs recorded in doc/design_notes.rst and doc/design_review.rst.
+8 +/- 0.5 ps at every corner and crossing (`make cell-chain`), and the array bench puts T1 at 1.05,
+0.99 and 1.18 LSB at tt, slow and fast (`make array-corners`). Both are schematic runs recorded in
+doc/design_notes.rst and doc/design_review.rst.
 
 ## Pins
 
