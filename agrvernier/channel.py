@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import ngspice
-from .measure import MeasurementError, step_from_arrivals
+from .measure import MeasurementError
 from .trim import search
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -324,11 +324,6 @@ class Channel:
         """
         launch = self.launch(code, FULL_SCALE_PS)
         return (launch.pin_ps - launch.difference_ps[-1]) / CELLS
-
-    def arrival_slope(self, code):
-        """Slope of the arrival differences of a launch with both edges together."""
-        launch = self.launch(code)
-        return step_from_arrivals(-launch.difference_ps, np.zeros(CELLS))
 
     def trim(self):
         """Bias code nearest the target step, and the steps probed on the way."""
