@@ -15,10 +15,12 @@ RISE_PS = 100.0
 SOURCE_OHMS = 50
 TOP = "agrvernier"
 DIRECT = "agrvernier_direct"
+STRING = "xdut.xchan.xbias.xstring"
 
-# Time step. Truncation-error control with a loose ceiling, checked against a 1 ps maximum step on one
-# conversion at tt: every arrival difference within 0.09 ps, at half the CPU (doc/design_notes.rst).
-STEP_OPTIONS = ".option sparse trtol=0.05"
+# Time step. Trapezoidal integration under truncation-error control with a loose ceiling, checked
+# against a 0.5 ps maximum step on a launch at 128 ps at tt, slow and fast: every arrival difference
+# within 0.1 ps, at about a quarter of that run's CPU (doc/design_notes.rst).
+STEP_OPTIONS = ".option sparse method=trap trtol=0.1"
 MAX_STEP_PS = 1000.0
 
 # Conversion timing (ns)
@@ -154,49 +156,74 @@ class Channel:
         self.runs = 0
         self.cpu = 0.0
         self.launches = {}
-        self.nodes = None
+        self.nodes = {}
 
     @property
     def rail(self):
         return "vdd_pin" if self.top == DIRECT else "xdut.rail"
 
     def nodesets(self, code, therm_high=False, whole=True):
-        """Nodesets for the operating point, which otherwise can fall back to a transient one (about
-        70 s of CPU) or fail under mismatch.
+        """Nodesets for the operating point, which otherwise can fall back to a transient one (up to
+        about 190 s of CPU) or fail under mismatch.
 
         With clear high both arbiter outputs are low, so each level shifter's cross-coupled pair only
-        holds its state and the operating point has no unique answer. The first operating point of a
-        channel starts from the rail, the well and a chosen therm state; every later run starts from
-        the whole of that first answer.
+        holds its state and the operating point has no unique answer. The channel settles once at each
+        bias code from the reset state that the circuit is known to sit in, with a chosen therm state;
+        every later run at that code starts from the whole of that answer. An answer of another code
+        holds the trim inverters, the multiplexer and the well buffer in that code's state, and made
+        the next code's operating point fail its homotopies.
         """
+        known = self.nodes.get(code) if whole else None
+        guesses = dict(known) if known else self.reset_state(code, therm_high)
         vdd = self.corner.vdd
         well = 1.0 - 0.065 - 0.01733 * code
-        guesses = {}
-        known = self.nodes if whole else None
-        if known:
-            guesses.update(known)
-        elif self.top != DIRECT:
-            guesses["xdut.rail"] = 1.0
         if self.top != DIRECT:
             guesses["xdut.xchan.nwell"] = well
         else:
             # the well bias of the direct copy is ratiometric to vdd
             guesses["xdut.xchan.nwell"] = vdd * well
-        if not known:
-            for k in range(1, CELLS + 1):
-                guesses[f"xdut.xchan.xshift{k}.node_a"] = 0.0 if therm_high else vdd
-                guesses[f"xdut.xchan.xshift{k}.node_ab"] = vdd if therm_high else 0.0
         names = sorted(guesses)
         return [".nodeset " + " ".join(f"v({name})={guesses[name]:.6g}" for name in names[start:start + 8])
                 for start in range(0, len(names), 8)]
 
+    def reset_state(self, code, therm_high=False):
+        """Node voltages of the channel held in reset with clear high, from the circuit.
+
+        Both lines sit low, so every stage's inner nodes and buffers sit at the rail and every tap
+        low; each edge capture holds its latch at the rail. The string taps divide the rail, and the
+        multiplexer tree passes the tap that the trim code picks. Bias and loop nodes start near
+        their values at tt (rail 1.0 V, nbias about 0.28 V, the pass device's gate about 0.4 V below
+        vdd). Nodes left out start from 0 V, where the reset state has them.
+        """
+        vdd = self.corner.vdd
+        rail = vdd if self.top == DIRECT else 1.0
+        guesses = {"xdut.nbias": 0.28, "ibias": 0.28}
+        if self.top != DIRECT:
+            guesses.update({"xdut.rail": rail, "xdut.fb": self.corner.vref, "xdut.xldo.gate": vdd - 0.45,
+                            "xdut.xldo.mirror": vdd - 0.45, "xdut.xldo.tail": 0.17})
+        cells = ["xlead1", "xlead2", "xend"] + [f"xcell{k}" for k in range(1, CELLS + 1)]
+        for cell in cells:
+            for node in ("fm", "na", "nb", "sm", "start_buffer", "stop_buffer"):
+                guesses[f"xdut.xchan.xarray.{cell}.{node}"] = rail
+        for capture in ("xstart", "xstop"):
+            for node in ("hold", "setb"):
+                guesses[f"xdut.xchan.{capture}.{node}"] = rail
+        taps = [rail * (0.935 - 0.01733 * k) for k in range(CELLS)]
+        guesses.update(string_nodes(code, taps, vdd))
+        guesses["xdut.xchan.xbias.xbuffer.tail"] = 0.37
+        for k in range(1, CELLS + 1):
+            guesses[f"xdut.xchan.xshift{k}.node_a"] = 0.0 if therm_high else vdd
+            guesses[f"xdut.xchan.xshift{k}.node_ab"] = vdd if therm_high else 0.0
+        return guesses
+
     def operating_point(self, code, supply=None):
-        """Settle the channel once and keep every node voltage as the guess for later runs.
+        """Settle the channel once at a bias code and keep every node voltage as the guess for later
+        runs at that code.
 
         Fallbacks are tried in a fixed order: therm low, a 1 Tohm shunt on every node, therm high.
         """
-        if self.nodes is not None:
-            return self.nodes
+        if code in self.nodes:
+            return self.nodes[code]
         attempts = [("", False), (".option rshunt=1e12", False), ("", True)]
         failures = []
         for extra, therm_high in attempts:
@@ -214,14 +241,14 @@ class Channel:
                 self.cpu += cpu_seconds() - before
             nodes = ngspice.node_voltages(log)
             if nodes:
-                self.nodes = nodes
+                self.nodes[code] = nodes
                 return nodes
             failures.append("no node voltages")
         raise ngspice.SimulationError("operating point failed: " + "; ".join(failures))
 
     def deck(self, code, run, control, supply=None, encoder=False, title="whole channel",
              therm_high=False, extra="", analysis="tran", whole=True):
-        if analysis == "tran" and self.nodes is None:
+        if analysis == "tran" and code not in self.nodes:
             self.operating_point(code, supply)
         vdd = self.corner.vdd
         therm = " ".join(f"therm{k}" for k in range(CELLS))
@@ -275,10 +302,11 @@ class Channel:
         """
         failures = []
         for aid in RETRY_AIDS:
+            deck = build(**aid)   # settles the channel first where its code is new
             self.runs += 1
             before = cpu_seconds()
             try:
-                return ngspice.run(build(**aid), self.workdir / f"{self.runs:03d}_{label}", label, expected)
+                return ngspice.run(deck, self.workdir / f"{self.runs:03d}_{label}", label, expected)
             except ngspice.SimulationError as error:
                 failures.append(str(error))
             finally:
@@ -366,6 +394,19 @@ class Channel:
             number, valid = sum(bits), True
         return Conversion(interval_ps, values["pin"], bits, number, valid,
                           values["rail_start"], values["rail_low"])
+
+
+def string_nodes(code, taps, vdd):
+    """The string's taps, the multiplexer nodes that pass the tap the code picks (one bit a level,
+    trim0 first), and the trim inverters' outputs."""
+    nodes = {f"{STRING}.t{k}": value for k, value in enumerate(taps)}
+    for level, name in enumerate(("a", "b", "c")):
+        taps = [taps[2 * j + ((code >> level) & 1)] for j in range(len(taps) // 2)]
+        nodes.update({f"{STRING}.{name}{j}": value for j, value in enumerate(taps)})
+    for bit in range(4):
+        nodes[f"{STRING}.trim{bit}b"] = 0.0 if (code >> bit) & 1 else vdd
+    nodes["xdut.xchan.xbias.tap"] = taps[(code >> 3) & 1]
+    return nodes
 
 
 def pin_measures(run, vdd):

@@ -385,3 +385,67 @@ ci_budget.
 The clean-clone CI run of commit 9a88d80, with the direct copy's well nodeset, passed (SIGNOFF OPEN,
 15 of 22 row items met, the rest pending). It took 46.6 minutes of wall time and 328.7 CPU-minutes
 (user time of `bash .ci/run`). Its slow supply_step run took 48.6 CPU-minutes and its slow sweep 45.2.
+
+CI cost, second attempt: integration method and the first operating point
+--------------------------------------------------------------------------
+
+Two causes of cost turned up when one run of each kind was taken apart (scratch runs at tt, slow and
+fast, eight runs sharing the machine, one thread each).
+
+*The integration method.* In a conversion 88% of the CPU is spent loading the 712 transistors, at
+about 3.6 Newton iterations a time point, and 1700 of its 2100 time points fall in the 2 ns in which
+the lines run. The accuracy check of SR3 was repeated against a tighter reference: a launch at 128 ps
+at each corner's trim code, with a 0.5 ps maximum step (Gear and trapezoidal integration agree
+within 0.01 ps there). Largest shift of the 16 arrival differences from that reference, and the
+launch's CPU:
+
+.. list-table::
+   :header-rows: 1
+
+   * - time-step control (1 ns ceiling)
+     - tt (ps, s)
+     - slow (ps, s)
+     - fast (ps, s)
+   * - Gear, trtol 0.05 (the first choice)
+     - 0.11, 33.2
+     - 0.12, 31.6
+     - 0.04, 33.4
+   * - trapezoidal, trtol 0.1
+     - 0.10, 24.0
+     - 0.07, 25.7
+     - 0.05, 22.5
+   * - trapezoidal, trtol 0.01, reltol 1e-3
+     - 0.07, 21.5
+     - 0.06, 20.3
+     - 0.29, 17.7
+   * - 0.5 ps maximum step (reference)
+     - 0, 99.5
+     - 0, 97.0
+     - 0, 100.3
+
+Against the 1 ps run of the first check, Gear at trtol 0.05 had looked within 0.09 ps; against the
+tighter reference it is at 0.11 to 0.12. Trapezoidal integration at trtol 0.1 is as close at every
+corner for about 25% less CPU. A looser reltol saves more but misses at fast, where the error does not
+fall with trtol, so reltol stays at 1e-4. A conversion with the encoder at tt (code 7, 60 ps) took
+21.6 s against 36.6 s with the same bits and rail, and the shortest-timing conversion 80 s against
+119 s with the same code. The conversion decks now run trapezoidal at trtol 0.1.
+
+*The first operating point.* Each channel settles once, and that settling cost 16.8 s at tt (true gmin
+stepping), 35.5 s at slow (every homotopy failed and a transient operating point was taken) and 193 s
+at fast, where even that failed and the second attempt, with a 1 Tohm shunt, converged in 5.6 s. The
+nodesets held only the rail, the well and the level shifters. They now hold the whole reset state that
+the circuit sits in with clear high: every stage's inner nodes and buffers at the rail, the edge
+captures' latches at the rail, the string taps and the multiplexer nodes that the code selects, the
+trim inverters, and the bias and loop nodes near their values at tt. With a guess of vdd less 0.4 V for
+the pass device's gate the slow corner still failed (its gate sits 0.51 V below vdd, against 0.38 V at
+tt and 0.25 V at fast); at 0.45 V below vdd the operating point converges directly in 1.7 to 2.1 s at
+tt, slow and fast, for the regulated channel and for the direct copy at 1.08, 1.18, 1.25 and 1.32 V.
+
+*A retried deck in every conversion of one sample.* In the channel bench at tt mismatch sample 2 every
+conversion failed its first attempt with NaN at the bias mirror and passed on the second (1030 s of CPU
+against about 460 s for the other samples). The channel had settled at bias code 8, the trim search's
+first probe, and later decks took that answer's nodesets whole, so at code 7 the nodesets held the trim
+inverters and the multiplexer tree in code 8's state. A conversion at code 7 after an operating point at
+code 8 failed its first attempt in the same way in a scratch run. Later decks now set the trim
+inverters and the multiplexer nodes for their own code, from the settled string taps, and the same
+scratch run passes at its first attempt.

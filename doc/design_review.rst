@@ -131,8 +131,9 @@ it. A status of open means that the covering run does not exist yet or does not 
      - The maximum step of each transient bench is set by an accuracy check on one figure at two
        settings.
      - accuracy checks recorded in the design notes: cell chain at 5 ps, array at 3 ps (50 ps moved T16
-       by 1.8 ps with the same bits), startup at 20 ns, whole-channel conversions with truncation-error
-       control (trtol 0.05, 1 ns ceiling: arrival differences within 0.09 ps of a 1 ps run)
+       by 1.8 ps with the same bits), startup at 20 ns, whole-channel conversions with trapezoidal
+       integration under truncation-error control (trtol 0.1, 1 ns ceiling: arrival differences within
+       0.1 ps of a 0.5 ps run at tt, slow and fast)
      - closed
    * - SR4
      - moderate
