@@ -441,11 +441,15 @@ the pass device's gate the slow corner still failed (its gate sits 0.51 V below 
 tt and 0.25 V at fast); at 0.45 V below vdd the operating point converges directly in 1.7 to 2.1 s at
 tt, slow and fast, for the regulated channel and for the direct copy at 1.08, 1.18, 1.25 and 1.32 V.
 
-*A retried deck in every conversion of one sample.* In the channel bench at tt mismatch sample 2 every
-conversion failed its first attempt with NaN at the bias mirror and passed on the second (1030 s of CPU
-against about 460 s for the other samples). The channel had settled at bias code 8, the trim search's
-first probe, and later decks took that answer's nodesets whole, so at code 7 the nodesets held the trim
-inverters and the multiplexer tree in code 8's state. A conversion at code 7 after an operating point at
-code 8 failed its first attempt in the same way in a scratch run. Later decks now set the trim
-inverters and the multiplexer nodes for their own code, from the settled string taps, and the same
-scratch run passes at its first attempt.
+*Decks at another bias code.* In the channel bench at tt mismatch sample 2 every conversion failed its
+first attempt with NaN at the bias mirror and passed on the second (1030 s of CPU against about 460 s
+for the other samples), and in a sweep at slow every conversion deck fell back to a transient operating
+point (about 45 s each). The channel had settled at bias code 8, the trim search's first probe, and
+later decks at the trimmed code took that answer's nodesets whole, so they held the trim inverters,
+the multiplexer tree and the well buffer in code 8's state. A conversion at code 7 after an operating
+point at code 8 failed its first attempt in the same way in a scratch run. The channel now settles once
+at each bias code it runs, from the reset state (about 2 s each), and every deck takes the answer of
+its own code. Runs of the sweep at tt and slow, the channel bench at slow and the supply_step bench at
+slow and fast then needed no homotopy fallback and no retry, and gave the figures of the CI run at
+9a88d80 within 0.002 LSB (dnl 0.157 and 0.057 LSB, code_error 0.128 and 0.092 LSB, code_error_direct
+3.55 and 2.40 LSB) at 14 to 18 CPU-minutes a run, against 21 to 49 there.
