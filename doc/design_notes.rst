@@ -453,3 +453,123 @@ its own code. Runs of the sweep at tt and slow, the channel bench at slow and th
 slow and fast then needed no homotopy fallback and no retry, and gave the figures of the CI run at
 9a88d80 within 0.002 LSB (dnl 0.157 and 0.057 LSB, code_error 0.128 and 0.092 LSB, code_error_direct
 3.55 and 2.40 LSB) at 14 to 18 CPU-minutes a run, against 21 to 49 there.
+
+*CI after the second attempt.* The clean-clone CI run of commit c95b751 (`bash .ci/run`, eight cores,
+empty HOME) passed (SIGNOFF OPEN, 15 of 22 row items met, the rest pending) in 28.3 minutes of wall time
+and 178.0 CPU-minutes (user time), against 46.6 and 328.7 before. Every row's figure is within 0.002 of
+the run at 9a88d80 but dnl at fast (0.23 against 0.28 LSB). Each command bench's CPU (cpu_s), in
+CPU-minutes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - plan
+     - CI at 9a88d80
+     - CI at c95b751
+   * - channel
+     - 16
+     - 137.5
+     - 69.8 (tt 9.8, slow 10.4, fast 9.9, samples 7.5 to 8.3)
+   * - trim
+     - 5
+     - 10.5
+     - 5.2 (tt 1.7, slow 1.8, fast 1.6)
+   * - sweep
+     - 12
+     - 87.6
+     - 43.8 (tt 14.4, slow 16.0, fast 13.4)
+   * - supply_step
+     - 20
+     - about 100
+     - 53.3 (tt 17.7, slow 18.6, fast 17.0)
+
+The slow corner no longer costs twice the typical one: its runs had each fallen back to a transient
+operating point. The wall time now meets the 30 minutes that CI aims at; the CPU stays 28 minutes over
+the 150, with every conversion bench already at the least number of conversions its method allows
+(ci_budget in signoff/pending).
+
+Codes over mismatch (function_mismatch)
+---------------------------------------
+
+*First attempt.* The channel bench at tt with five fixed-seed mismatch samples gives a largest code
+error of 2 LSB, in sample 3 (codes at the 16 centres 1 1 1 2 3 3 5 6 6 7 10 10 11 12 13 13), against
+1 LSB; the other samples give 1 LSB.
+
+*Second attempt: where the error comes from, and the tap buffer.* Two launches of sample 3 at code 7
+(0 and 128 ps) give each cell's threshold from its tap-arrival differences, without the arbiter. Against
+the nominal channel the thresholds move by -1.9, 3.2, 8.0, 9.3, 10.7, 7.6, 12.1, 11.3, 4.7, 7.7, 4.3,
+8.3, 8.7, 12.8, 13.7 and 1.2 ps, so the step from one cell to the next scatters by 4.7 ps (one sigma)
+against an LSB of 8.3 ps, where the plan budgets 0.7 ps for a stage pair. Timing each node of the same
+launch: the stages take 86 to 91 ps on the fast line and 93 to 100 ps on the slow one, and their delays
+in sample 3 differ from the nominal ones by -4.2 to 0.1 ps, mostly together, which the trim takes up.
+The tap paths, from a line node to its arbiter input, take 171 to 192 ps and differ by -6.2 to +3.6 ps
+from cell to cell: the scatter sits in the taps. The tap buffers were then changed in scratch netlists
+of the same sample (same seed and device order, so each device draws the same normal deviate, scaled
+by its own area):
+
+.. list-table::
+   :header-rows: 1
+
+   * - tap buffer
+     - nominal T16 at code 7 (ps)
+     - largest threshold move from a straight line, sample 3 (ps)
+     - step scatter (ps)
+   * - as drawn (0.5/1 um, then 2/0.5 um, all 0.25 um long)
+     - 132.4
+     - 12.8
+     - 4.7
+   * - every device twice as wide and twice as long (four times the area)
+     - 307.8
+     - 12.5 (codes move too: the lines' load doubles)
+     - 4.6
+   * - every device twice as wide
+     - 201.0
+     - 12.5
+     - 3.9
+   * - second inverter twice as wide
+     - 133.1
+     - 12.5
+     - 4.6
+   * - second inverter three times as wide
+     - 133.7
+     - 13.2
+     - 5.0
+   * - both inverters at 0.13 um and about four times the drive (0.9/2 um, then 4/1 um), same input
+       area
+     - 148.0
+     - 15.0
+     - 5.1
+   * - the same with the first inverter at 0.5/1 um
+     - 109.6
+     - 15.8
+     - 6.2
+
+Neither halving the tap buffers' own Vt spread nor giving them about four times the drive changes sample
+3's pattern of threshold moves, and neither does taking the arbiter off the taps (its input gates tied
+low and 18 fF put on each tap in their place). Timing every node of the launch splits each cell's
+arrival difference in sample 3, against the nominal channel, into the line's part (the stop line's
+arrival at the cell's line node less the start line's) and the two inverters of the tap paths:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part (ps)
+     - cells 1 to 16
+   * - line
+     - -0.9 -2.1 -5.6 -6.2 -8.2 -9.9 -11.7 -11.0 -9.1 -8.8 -7.6 -7.9 -7.9 -10.3 -7.5 -5.2
+   * - tap, first inverter
+     - 1.5 0.7 -2.7 -1.6 -0.1 -0.2 -0.7 -0.9 1.0 -1.8 1.0 -0.8 0.2 -1.2 -2.4 1.3
+   * - tap, second inverter
+     - 1.6 -2.2 -0.1 -2.2 -3.1 1.9 -0.5 -0.2 3.0 2.2 1.9 -0.3 -1.8 -2.6 -5.4 2.6
+   * - whole arrival difference
+     - 2.1 -3.6 -8.4 -9.9 -11.4 -8.1 -13.0 -12.1 -5.2 -8.3 -4.7 -9.1 -9.5 -14.1 -15.3 -1.4
+
+The threshold moves follow the whole difference with its sign turned. Most of them is the line's part,
+a random walk whose steps (the mismatch of one fast and one slow stage) scatter by about 1.8 ps
+against the 0.7 ps that the plan budgets; the trim takes up its end point only, so it leaves up to
+12 ps in the middle of the range. The stages take 86 to 100 ps against the 40 to 50 ps of the plan,
+and the same relative mismatch gives about twice the time. The tap paths add about 3 ps a cell (one
+sigma, both inverters of both lines). The fix lies in the stages (shorter, or with their
+minimum-length first inverters made longer), which moves every figure of the channel; it is the next
+attempt. The row stays unmet and listed.

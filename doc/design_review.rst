@@ -26,8 +26,8 @@ it. A status of open means that the covering run does not exist yet or does not 
      - A bisection per threshold costs too many whole-channel conversions.
      - One launch transient a probe code, step from the arrival slope, thresholds bracketed round the prediction.
      - tests/test_trim.py (36 conversions on the synthetic curve); the sweep bench brackets the 16
-       thresholds with 32 conversions at each corner in CI; each launch or conversion still costs 30 to
-       37 s of CPU (ci_budget in signoff/pending)
+       thresholds with 32 conversions at each corner in CI; each launch or conversion still costs about
+       20 s of CPU (ci_budget in signoff/pending)
      - search cost closed; CPU open
    * - DR3
      - serious
@@ -75,16 +75,17 @@ it. A status of open means that the covering run does not exist yet or does not 
      - moderate
      - Skew between the input paths shifts every code unseen.
      - Thresholds against the pin interval, DNL over 16 codes with T0 = 0, equal latch loads.
-     - sweep bench in CI: DNL over 16 codes with T0 = 0 is 0.16 / 0.06 / 0.28 LSB at tt / slow /
-       fast, code 0 the worst at tt (T1 = 9.6 ps against an LSB of 8.27 ps); channel bench intervals
+     - sweep bench in CI: DNL over 16 codes with T0 = 0 is 0.16 / 0.06 / 0.23 LSB at tt / slow /
+       fast, code 0 the worst at tt (T1 = 9.6 ps against an LSB of 8.28 ps); channel bench intervals
        at the measured code centres
      - closed on the schematic
    * - DR10
      - moderate
      - CI would overrun 150 CPU-minutes.
      - Benches budgeted by sign-off's counting, faults on short rows.
-     - conversion benches' CPU from the CI log, recorded in the design notes: about 335 CPU-minutes
-       against 150 (ci_budget in signoff/pending)
+     - conversion benches' CPU from the CI log, recorded in the design notes: the clean-clone CI of
+       c95b751 took 178.0 CPU-minutes and 28.3 minutes of wall time against 150 and 30 (ci_budget in
+       signoff/pending)
      - open
    * - DR11
      - moderate
@@ -171,8 +172,9 @@ it. A status of open means that the covering run does not exist yet or does not 
      - At 15 s a 112 ns run the conversion benches alone would need about 130 CPU-minutes.
      - Conversions of about 10 ns from the operating point, the shortest timing once per corner and
        bench, thresholds from tap-arrival differences confirmed by a conversion on either side.
-     - one whole-channel conversion timed at tt (about 35 s of CPU, design notes); the CI log puts the
-       conversion benches near 335 CPU-minutes
+     - one whole-channel conversion timed at tt (about 35 s of CPU at first, 22 s with trapezoidal
+       integration; design notes); the CI log of c95b751 puts the conversion benches at 172
+       CPU-minutes
      - open
    * - RV4
      - moderate

@@ -21,7 +21,7 @@ forward body bias that this gives trims the step at each corner.
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone of commit 9a88d80 (`make test`, which runs `signoff run
+Figures from `bash .ci/run` on a clean clone of commit c95b751 (`make test`, which runs `signoff run
 signoff/agrvernier.toml`), on the schematics with estimated wire loads. Where a row is judged at
 several loads or codes, or over mismatch samples, the worst of them is given. No layout exists yet, so
 no figure comes from an extracted netlist, and the rows that the specification holds on the extracted
@@ -30,10 +30,10 @@ their reason.
 
 | row | limit | tt | slow | fast | source | bench |
 |---|---|---|---|---|---|---|
-| step | 6.5 to 9.5 ps after trim | 8.27 ps | 8.20 ps | 7.95 ps | schematic (array not drawn) | trim |
-| dnl | at most 0.6 LSB | 0.16 LSB | 0.06 LSB | 0.28 LSB | schematic (array not drawn) | sweep |
+| step | 6.5 to 9.5 ps after trim | 8.28 ps | 8.20 ps | 7.95 ps | schematic (array not drawn) | trim |
+| dnl | at most 0.6 LSB | 0.16 LSB | 0.06 LSB | 0.23 LSB | schematic (array not drawn) | sweep |
 | inl | at most 1 LSB at 3 sigma | pending | pending | pending | model (not built) | |
-| code_error | at most 0.5 LSB | 0.03 LSB | 0.13 LSB | 0.09 LSB | schematic | supply_step |
+| code_error | at most 0.5 LSB | 0.02 LSB | 0.13 LSB | 0.09 LSB | schematic | supply_step |
 | code_error_direct (stretch) | recorded | 1.14 LSB | 3.55 LSB | 2.40 LSB | schematic | supply_step |
 | psrr | at least 20 dB at 10 MHz | 32.7 dB | 27.3 dB | 34.2 dB | schematic | psrr |
 | ldo_pm | at least 45 deg | 63.0 deg | 62.5 deg | 65.6 deg | schematic | ldo_ac |
