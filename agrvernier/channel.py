@@ -192,8 +192,10 @@ class Channel:
         Both lines sit low, so every stage's inner nodes and buffers sit at the rail and every tap
         low; each edge capture holds its latch at the rail. The string taps divide the rail, and the
         multiplexer tree passes the tap that the trim code picks. Bias and loop nodes start near
-        their values at tt (rail 1.0 V, nbias about 0.28 V, the pass device's gate about 0.4 V below
-        vdd). Nodes left out start from 0 V, where the reset state has them.
+        their values at tt (rail 1.0 V, nbias about 0.28 V). The pass device's gate sits 0.38 V below
+        vdd at tt, 0.51 V at slow and 0.25 V at fast; a guess of 0.45 V below vdd converges directly at
+        all three, where 0.4 V did not at slow. Nodes left out start from 0 V, where the reset state
+        has them.
         """
         vdd = self.corner.vdd
         rail = vdd if self.top == DIRECT else 1.0
@@ -296,9 +298,9 @@ class Channel:
     def simulate(self, build, expected, label):
         """Run a deck, and again with the next convergence aid if the run fails.
 
-        Under mismatch an operating point that starts from the first answer can still run into NaN,
-        so the aids are tried in a fixed order: the first answer's nodesets, the same with a 1 Tohm
-        shunt on every node, and the rail, well and therm nodesets alone.
+        Under mismatch an operating point that starts from the settled answer of the deck's code can
+        still run into NaN, so the aids are tried in a fixed order: that answer's nodesets, the same
+        with a 1 Tohm shunt on every node, and the reset state alone.
         """
         failures = []
         for aid in RETRY_AIDS:
