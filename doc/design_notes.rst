@@ -424,8 +424,8 @@ launch's CPU:
      - 0, 100.3
 
 Against the 1 ps run of the first check, Gear at trtol 0.05 had looked within 0.09 ps; against the
-tighter reference it is at 0.11 to 0.12. Trapezoidal integration at trtol 0.1 is as close at every
-corner for about 25% less CPU. A looser reltol saves more but misses at fast, where the error does not
+tighter reference it is at 0.11 to 0.12 at tt and slow. Trapezoidal integration at trtol 0.1 stays
+within 0.1 ps at every corner for about 25% less CPU. A looser reltol saves more but misses at fast, where the error does not
 fall with trtol, so reltol stays at 1e-4. A conversion with the encoder at tt (code 7, 60 ps) took
 21.6 s against 36.6 s with the same bits and rail, and the shortest-timing conversion 80 s against
 119 s with the same code. The conversion decks now run trapezoidal at trtol 0.1.
