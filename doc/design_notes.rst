@@ -568,8 +568,16 @@ arrival at the cell's line node less the start line's) and the two inverters of 
 The threshold moves follow the whole difference with its sign turned. Most of them is the line's part,
 a random walk whose steps (the mismatch of one fast and one slow stage) scatter by about 1.8 ps
 against the 0.7 ps that the plan budgets; the trim takes up its end point only, so it leaves up to
-12 ps in the middle of the range. The stages take 86 to 100 ps against the 40 to 50 ps of the plan,
-and the same relative mismatch gives about twice the time. The tap paths add about 3 ps a cell (one
-sigma, both inverters of both lines). The fix lies in the stages (shorter, or with their
-minimum-length first inverters made longer), which moves every figure of the channel; it is the next
-attempt. The row stays unmet and listed.
+12 ps in the middle of the range. The tap paths add about 3 ps a cell (one sigma, both inverters of
+both lines). Samples 1 and 2 give 1.1 and 1.8 ps a stage pair and 3.1 and 2.7 ps a tap.
+
+Both parts scale with the delay they sit in. Drawing every device of the cell at twice its width and
+length (four times the area, half the Vt spread) triples the delays (stages of 193 and 208 ps, tap
+paths of 556 ps) and takes the tap scatter in sample 3 from 3.2 to 5.4 ps with the same pattern: about
+1.8% of the tap path's delay before, 1.0% after. Making the first inverters of the stages or their
+reset devices four times larger in area, at the same drive, left the scatter where it was (1.6 to
+1.8 ps a pair, 3.3 to 4.0 ps a tap), because each slowed the stages. The stages take 86 to 100 ps and
+the tap paths 171 to 192 ps, against the 40 to 50 ps a stage of the plan, so the same relative mismatch
+gives two to four times the time. The fix is a cell whose stages and taps are both shorter and larger,
+at more current; it moves every figure of the channel and is the next attempt. The row stays unmet and
+listed.
