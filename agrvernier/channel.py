@@ -379,19 +379,21 @@ class Channel:
         names += ["rail_start", "rail_low"]
         if encoder:
             code_ns = run.read_ns + 1.25
+            # A measure named after its node would replace that node's vector in ngspice, so the
+            # encoder's outputs are read under names of their own.
             for k in range(5):
-                control.append(f"meas tran code{k} find v(code{k}) at={code_ns}n")
-                control.append(ngspice.report(f"code{k}", None))
-                names.append(f"code{k}")
-            control.append(f"meas tran valid find v(valid) at={code_ns}n")
-            control.append(ngspice.report("valid", None))
-            names.append("valid")
+                control.append(f"meas tran read_code{k} find v(code{k}) at={code_ns}n")
+                control.append(ngspice.report(f"read_code{k}", None))
+                names.append(f"read_code{k}")
+            control.append(f"meas tran read_valid find v(valid) at={code_ns}n")
+            control.append(ngspice.report("read_valid", None))
+            names.append("read_valid")
         values = self.simulate(lambda **aid: self.deck(code, run, control, supply, encoder, **aid), names, label)
         bits = [int(values[f"bit{k}"] > vdd / 2) for k in range(CELLS)]
         if encoder:
             # the encoder's outputs come back through bridges that swing 0 to 1 V
-            number = sum(int(values[f"code{k}"] > 0.5) << k for k in range(5))
-            valid = values["valid"] > 0.5
+            number = sum(int(values[f"read_code{k}"] > 0.5) << k for k in range(5))
+            valid = values["read_valid"] > 0.5
         else:
             number, valid = sum(bits), True
         return Conversion(interval_ps, values["pin"], bits, number, valid,

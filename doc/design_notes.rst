@@ -581,3 +581,17 @@ the tap paths 171 to 192 ps, against the 40 to 50 ps a stage of the plan, so the
 gives two to four times the time. The fix is a cell whose stages and taps are both shorter and larger,
 at more current; it moves every figure of the channel and is the next attempt. The row stays unmet and
 listed.
+
+Encoder outputs read under their node names
+-------------------------------------------
+
+A waveform check of one conversion at tt (code 7, an interval at the centre of code 8, scratch run of
+the deck that agrvernier/channel.py writes) first showed code and valid already at 8 and high from 0 ns,
+before the encoder's reset and clock. The cause was the reading, not the encoder: the deck measured
+each output with `meas tran code3 find v(code3)`, and a measure named after its node replaces that
+node's vector in ngspice, so anything written afterwards (here a wrdata) saw a constant. The bench's
+own figures were right, because each node was measured once before its vector was replaced. Written out
+before any measure, the outputs stay at 0 through the reset and the capturing clock edge at 6.07 ns and
+change to code 8 with valid high at the next edge, 7.1 ns, as the RTL says. The measures now carry
+names of their own (read_code0 to read_code4, read_valid); `make codes` then gave every code at its
+centre at tt.

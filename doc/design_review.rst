@@ -68,7 +68,7 @@ it. A status of open means that the covering run does not exist yet or does not 
      - moderate
      - A short stop pulse leaves the edge latch balanced.
      - Stop pulses of at least 200 ps.
-     - channel bench cases at the centre of code 8: 150 ps gives 8 at every corner, 60 ps gives 15 at
+     - channel bench cases at the centre of code 8: 150 ps gives 8 at every corner, 60 ps gives 14 at
        tt and 16 at slow (8 at fast), listed as stop_pulse_60ps
      - 200 ps rule stands; 60 ps case listed
    * - DR9
@@ -92,7 +92,7 @@ it. A status of open means that the covering run does not exist yet or does not 
      - The direct copy's well bias passes 350 mV at high codes.
      - The supply-step bench lowers the code on the direct copy and records it.
      - supply_step bench: the regulated code (7, 9 and 3 at tt, slow and fast) keeps the direct
-       copy's forward bias at or below 264 mV at the top of the step, so no lowering was needed; the
+       copy's forward bias at or below 264.2 mV at the top of the step, so no lowering was needed; the
        bench prints the code and bias it used
      - closed on the schematic
    * - R2-1
