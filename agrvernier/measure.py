@@ -50,6 +50,17 @@ def dnl(thresholds_ps):
     return np.diff(edges) / lsb - 1.0
 
 
+def inl(thresholds_ps):
+    """End-point INL at T1..T16 in LSB, with T0 = 0 and LSB = T16/16, so T16's own INL is zero."""
+    upper = finite(thresholds_ps, "thresholds")
+    if upper.size != 16:
+        raise MeasurementError(f"need 16 thresholds, got {upper.size}")
+    if np.any(np.diff(upper) <= 0) or upper[0] <= 0:
+        raise MeasurementError("thresholds are not rising from zero")
+    lsb = upper[-1] / 16
+    return upper / lsb - np.arange(1, 17)
+
+
 def worst(values):
     """Largest magnitude, sign kept out."""
     return float(np.max(np.abs(finite(values, "values"))))

@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from agrvernier.channel import CELLS, FULL_SCALE_PS, Channel, Corner, thresholds_from_launches
-from agrvernier.measure import dnl, worst
+from agrvernier.measure import dnl, inl, worst
 from agrvernier.trim import ROUNDING, bracket
 
 RESOLUTION_LSB = 0.05
@@ -53,6 +53,9 @@ def main():
     print(f"lsb_ps = {lsb:.4f}")
     print(f"dnl_lsb = {worst(errors):.4f}")
     print(f"dnl_code = {int(np.argmax(np.abs(errors)))}")
+    bow = inl(thresholds)
+    print(f"inl_lsb = {worst(bow):.4f}")
+    print(f"inl_threshold = {int(np.argmax(np.abs(bow))) + 1}")
     for cell in cells:
         print(f"t{cell}_ps = {thresholds[cell - 1]:.3f}")
     print(f"width_lsb = {max(found.width(cell) for cell in cells) / lsb:.4f}")

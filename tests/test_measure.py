@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from agrvernier.measure import (MeasurementError, binary_code, code_centres, dnl,
+from agrvernier.measure import (MeasurementError, binary_code, code_centres, dnl, inl,
                                 step_from_arrivals, thermometer_code, worst)
 
 
@@ -50,6 +50,31 @@ def test_dnl_of_an_ideal_and_a_distorted_transfer():
 def test_dnl_refuses_bad_thresholds(bad):
     with pytest.raises(MeasurementError):
         dnl(bad)
+
+
+def test_inl_of_an_ideal_and_a_bowed_transfer():
+    ideal = 8.0 * np.arange(1, 17)
+    assert np.allclose(inl(ideal), 0.0)
+    bowed = ideal + 4.0 * np.sin(np.pi * np.arange(1, 17) / 16)   # half an LSB at code 8, ends fixed
+    result = inl(bowed)
+    assert result[7] == pytest.approx(0.5)
+    assert result[-1] == pytest.approx(0.0)
+    assert np.argmax(np.abs(result)) == 7
+
+
+def test_inl_takes_its_lsb_from_full_scale():
+    # T1 a whole LSB late and full scale with it: the LSB is 8.5 ps, so T1 sits 0.88 LSB high
+    late = 8.0 * np.arange(1, 17)
+    late[:] += 8.0
+    result = inl(late)
+    assert result[0] == pytest.approx(16.0 / 8.5 - 1.0)
+    assert result[-1] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("bad", [8.0 * np.arange(1, 16), 8.0 * np.arange(16, 0, -1), [np.nan] * 16, [], None])
+def test_inl_refuses_bad_thresholds(bad):
+    with pytest.raises((MeasurementError, TypeError)):
+        inl(bad)
 
 
 def test_worst_takes_the_largest_magnitude_in_either_order():
