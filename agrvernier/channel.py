@@ -101,16 +101,32 @@ class Conversion:
         return sum(self.bits)
 
 
+def edge_points(edges, initial=0):
+    """(time_ns, level) corners of the drive: each step ramps over the rise time from its own time.
+
+    A step that comes before the previous ramp has ended (a pulse narrower than the rise) cuts that
+    ramp where the two meet, so the half-level crossings stay as far apart as the steps.
+    """
+    rise = RISE_PS * 1e-3
+    points = [(0.0, float(initial))]
+    level, ramp_start, ramp_from = initial, None, initial
+    for time_ns, new in edges:
+        if points and time_ns < points[-1][0]:
+            if ramp_start is None or time_ns < ramp_start:
+                raise ValueError(f"edge at {time_ns} ns comes before the one it follows")
+            meet = 0.5 * (ramp_start + time_ns + rise)
+            points[-1] = (meet, ramp_from + (level - ramp_from) * (meet - ramp_start) / rise)
+        else:
+            points.append((time_ns, float(level)))
+        points.append((time_ns + rise, float(new)))
+        level, ramp_start, ramp_from = new, time_ns, level
+    return points
+
+
 def edge_source(name, node, vdd, edges, initial=0):
     """PWL through a 50 ohm driver. edges: (time_ns, level 0/1) steps from the initial level."""
-    level = initial
-    points = [f"0 {level * vdd:.4f}"]
-    rise = RISE_PS * 1e-3
-    for time_ns, new in edges:
-        points.append(f"{time_ns:.6f}n {level * vdd:.4f}")
-        points.append(f"{time_ns + rise:.6f}n {new * vdd:.4f}")
-        level = new
-    return (f"v{name} {name}_drive 0 pwl({' '.join(points)})\n"
+    points = " ".join(f"{time:.6f}n {level * vdd:.4f}" for time, level in edge_points(edges, initial))
+    return (f"v{name} {name}_drive 0 pwl({points})\n"
             f"r{name} {name}_drive {node} {SOURCE_OHMS}\n")
 
 
@@ -208,7 +224,7 @@ class Channel:
             for node in ("fm", "na", "nb", "sm", "start_buffer", "stop_buffer"):
                 guesses[f"xdut.xchan.xarray.{cell}.{node}"] = rail
         for capture in ("xstart", "xstop"):
-            for node in ("hold", "setb"):
+            for node in ("setb", "pull"):
                 guesses[f"xdut.xchan.{capture}.{node}"] = rail
         taps = [rail * (0.935 - 0.01733 * k) for k in range(CELLS)]
         guesses.update(string_nodes(code, taps, vdd))

@@ -43,11 +43,35 @@ xshift14 q14 qb14 therm13 vdd 0 level_shifter
 xshift15 q15 qb15 therm14 vdd 0 level_shifter
 xshift16 q16 qb16 therm15 vdd 0 level_shifter
 
+* RESET STATE
+* Both lines low with clear high: inner nodes, buffers and NAND outputs at the rail. Without it the
+* operating point at slow falls back to a transient one and stops there.
+.nodeset v(xdut.xlead1.fm)=1.0 v(xdut.xlead1.sm)=1.0 v(xdut.xlead1.start_buffer)=1.0 v(xdut.xlead1.stop_buffer)=1.0 v(xdut.xlead1.na)=1.0 v(xdut.xlead1.nb)=1.0
+.nodeset v(xdut.xlead2.fm)=1.0 v(xdut.xlead2.sm)=1.0 v(xdut.xlead2.start_buffer)=1.0 v(xdut.xlead2.stop_buffer)=1.0 v(xdut.xlead2.na)=1.0 v(xdut.xlead2.nb)=1.0
+.nodeset v(xdut.xcell1.fm)=1.0 v(xdut.xcell1.sm)=1.0 v(xdut.xcell1.start_buffer)=1.0 v(xdut.xcell1.stop_buffer)=1.0 v(xdut.xcell1.na)=1.0 v(xdut.xcell1.nb)=1.0
+.nodeset v(xdut.xcell2.fm)=1.0 v(xdut.xcell2.sm)=1.0 v(xdut.xcell2.start_buffer)=1.0 v(xdut.xcell2.stop_buffer)=1.0 v(xdut.xcell2.na)=1.0 v(xdut.xcell2.nb)=1.0
+.nodeset v(xdut.xcell3.fm)=1.0 v(xdut.xcell3.sm)=1.0 v(xdut.xcell3.start_buffer)=1.0 v(xdut.xcell3.stop_buffer)=1.0 v(xdut.xcell3.na)=1.0 v(xdut.xcell3.nb)=1.0
+.nodeset v(xdut.xcell4.fm)=1.0 v(xdut.xcell4.sm)=1.0 v(xdut.xcell4.start_buffer)=1.0 v(xdut.xcell4.stop_buffer)=1.0 v(xdut.xcell4.na)=1.0 v(xdut.xcell4.nb)=1.0
+.nodeset v(xdut.xcell5.fm)=1.0 v(xdut.xcell5.sm)=1.0 v(xdut.xcell5.start_buffer)=1.0 v(xdut.xcell5.stop_buffer)=1.0 v(xdut.xcell5.na)=1.0 v(xdut.xcell5.nb)=1.0
+.nodeset v(xdut.xcell6.fm)=1.0 v(xdut.xcell6.sm)=1.0 v(xdut.xcell6.start_buffer)=1.0 v(xdut.xcell6.stop_buffer)=1.0 v(xdut.xcell6.na)=1.0 v(xdut.xcell6.nb)=1.0
+.nodeset v(xdut.xcell7.fm)=1.0 v(xdut.xcell7.sm)=1.0 v(xdut.xcell7.start_buffer)=1.0 v(xdut.xcell7.stop_buffer)=1.0 v(xdut.xcell7.na)=1.0 v(xdut.xcell7.nb)=1.0
+.nodeset v(xdut.xcell8.fm)=1.0 v(xdut.xcell8.sm)=1.0 v(xdut.xcell8.start_buffer)=1.0 v(xdut.xcell8.stop_buffer)=1.0 v(xdut.xcell8.na)=1.0 v(xdut.xcell8.nb)=1.0
+.nodeset v(xdut.xcell9.fm)=1.0 v(xdut.xcell9.sm)=1.0 v(xdut.xcell9.start_buffer)=1.0 v(xdut.xcell9.stop_buffer)=1.0 v(xdut.xcell9.na)=1.0 v(xdut.xcell9.nb)=1.0
+.nodeset v(xdut.xcell10.fm)=1.0 v(xdut.xcell10.sm)=1.0 v(xdut.xcell10.start_buffer)=1.0 v(xdut.xcell10.stop_buffer)=1.0 v(xdut.xcell10.na)=1.0 v(xdut.xcell10.nb)=1.0
+.nodeset v(xdut.xcell11.fm)=1.0 v(xdut.xcell11.sm)=1.0 v(xdut.xcell11.start_buffer)=1.0 v(xdut.xcell11.stop_buffer)=1.0 v(xdut.xcell11.na)=1.0 v(xdut.xcell11.nb)=1.0
+.nodeset v(xdut.xcell12.fm)=1.0 v(xdut.xcell12.sm)=1.0 v(xdut.xcell12.start_buffer)=1.0 v(xdut.xcell12.stop_buffer)=1.0 v(xdut.xcell12.na)=1.0 v(xdut.xcell12.nb)=1.0
+.nodeset v(xdut.xcell13.fm)=1.0 v(xdut.xcell13.sm)=1.0 v(xdut.xcell13.start_buffer)=1.0 v(xdut.xcell13.stop_buffer)=1.0 v(xdut.xcell13.na)=1.0 v(xdut.xcell13.nb)=1.0
+.nodeset v(xdut.xcell14.fm)=1.0 v(xdut.xcell14.sm)=1.0 v(xdut.xcell14.start_buffer)=1.0 v(xdut.xcell14.stop_buffer)=1.0 v(xdut.xcell14.na)=1.0 v(xdut.xcell14.nb)=1.0
+.nodeset v(xdut.xcell15.fm)=1.0 v(xdut.xcell15.sm)=1.0 v(xdut.xcell15.start_buffer)=1.0 v(xdut.xcell15.stop_buffer)=1.0 v(xdut.xcell15.na)=1.0 v(xdut.xcell15.nb)=1.0
+.nodeset v(xdut.xcell16.fm)=1.0 v(xdut.xcell16.sm)=1.0 v(xdut.xcell16.start_buffer)=1.0 v(xdut.xcell16.stop_buffer)=1.0 v(xdut.xcell16.na)=1.0 v(xdut.xcell16.nb)=1.0
+.nodeset v(xdut.xend.fm)=1.0 v(xdut.xend.sm)=1.0 v(xdut.xend.start_buffer)=1.0 v(xdut.xend.stop_buffer)=1.0 v(xdut.xend.na)=1.0 v(xdut.xend.nb)=1.0
+.nodeset v(xstart.setb)=1.0 v(xstart.pull)=1.0 v(xstop.setb)=1.0 v(xstop.pull)=1.0
+
 * THERM LOADS
 .include $ROOT/benches/include/therm_loads.spice
 
 .control
-save vdd start stop sin fin xdut.xcell1.start_tap xdut.xcell1.stop_tap xdut.xcell16.start_tap xdut.xcell16.stop_tap
+save vdd vrail#branch start stop sin fin xdut.xcell1.start_tap xdut.xcell1.stop_tap xdut.xcell16.start_tap xdut.xcell16.stop_tap
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15
 * MAX STEP
 * Against a 1 ps run, 3 ps moves t16 by 0.09 ps and 5 ps by 0.33 ps, so 3 ps it is.
@@ -78,6 +102,12 @@ echo "t1_ps = $&t1"
 echo "d16_ps = $&d16"
 echo "t16_ps = $&t16"
 echo "step_ps = $&step"
+
+* CHARGE
+* drawn from the rail through the conversion, both edge captures included
+meas tran rail_charge integ vrail#branch from=0.9n to=6.1n
+let charge_pc = -rail_charge*1e12
+echo "charge_pc = $&charge_pc"
 
 * CODE
 * Read 5 ns after stop crosses half of vdd at its pin.

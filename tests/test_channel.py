@@ -1,6 +1,8 @@
 import pytest
 
-from agrvernier.channel import CELLS, STRING, string_nodes
+import numpy as np
+
+from agrvernier.channel import CELLS, STRING, edge_points, single, string_nodes
 
 TAPS = [0.935 - 0.01733 * k for k in range(CELLS)]
 
@@ -23,3 +25,38 @@ def test_codes_one_and_eight_differ():
     # a swapped bit order would give code 8 the tap of code 1
     assert string_nodes(1, TAPS, 1.2)["xdut.xchan.xbias.tap"] == TAPS[1]
     assert string_nodes(8, TAPS, 1.2)["xdut.xchan.xbias.tap"] == TAPS[8]
+
+
+def half_level_crossings(points):
+    times, levels = np.array(points).T
+    crossings = []
+    for k in range(1, len(times)):
+        low, high = sorted((levels[k - 1], levels[k]))
+        if low < 0.5 < high:
+            crossings.append(times[k - 1] + (0.5 - levels[k - 1]) * (times[k] - times[k - 1]) / (levels[k] - levels[k - 1]))
+    return crossings
+
+
+@pytest.mark.parametrize("width_ps", [60.0, 150.0, 200.0])
+def test_a_stop_pulse_is_as_wide_as_asked_at_half_level(width_ps):
+    run = single(0.0, 3.0, stop_width_ps=width_ps)
+    points = edge_points(run.stop_edges)
+    times = [time for time, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    rise, fall = half_level_crossings(points)
+    assert (fall - rise) * 1e3 == pytest.approx(width_ps)
+    assert rise == pytest.approx(run.stop_ns + 0.05)
+
+
+def test_a_narrow_pulse_peaks_short_of_the_full_level():
+    run = single(0.0, 3.0, stop_width_ps=60.0)
+    assert max(level for _, level in edge_points(run.stop_edges)) == pytest.approx(0.8)
+
+
+def test_a_full_edge_keeps_its_rise_time():
+    assert edge_points([(1.0, 1)]) == [(0.0, 0.0), (1.0, 0.0), (1.1, 1.0)]
+
+
+def test_edges_out_of_order_are_refused():
+    with pytest.raises(ValueError):
+        edge_points([(1.0, 1), (0.5, 0)])

@@ -4,34 +4,42 @@ K {}
 V {}
 S {}
 E {}
-T {FAST STAGE} -20 -200 0 0 0.3 0.3 {}
-T {TAP BUFFER} 320 -200 0 0 0.3 0.3 {}
-T {ARBITER} 660 -200 0 0 0.3 0.3 {}
+T {FAST STAGE} -20 -330 0 0 0.3 0.3 {}
+T {TAP BUFFER} 320 -330 0 0 0.3 0.3 {}
+T {ARBITER} 660 -330 0 0 0.3 0.3 {}
 T {SLOW STAGE} -20 230 0 0 0.3 0.3 {}
 T {TAP BUFFER} 320 230 0 0 0.3 0.3 {}
 T {M1 0.3u: reset pull-up only
-M2 4u/0.13u: fast fall of the
-inner node; 0.52 um2 for matching} -60 -160 0 0 0.14 0.14 {}
-T {M3 7.2u/0.25u: about twice the slow pull-up,
-same L, so the step is a fixed share
-of the stage delay
-M4 0.3u: reset pull-down only} 120 -160 0 0 0.14 0.14 {}
-T {line wire} 275 140 0 0 0.14 0.14 {}
-T {M6 1u/0.25u, M7 2u/0.25u:
-timed devices, 0.25 and 0.5 um2;
-same on both lines, so the
-stage outputs see equal loads} 330 -160 0 0 0.14 0.14 {}
-T {2u/0.5u, 1 um2 each, for the
-0.8 ps offset budget (mismatch
-not yet simulated)} 670 -130 0 0 0.14 0.14 {}
+M2 10u/0.25u: fast fall of the inner
+node. 2.5 um2 at L 0.25u keeps its
+threshold and length spread small
+against the slow edge of the line} -60 -290 0 0 0.14 0.14 {}
+T {M3, M29 9u/0.25u: about twice the slow
+pull-up, same L, so the step is a fixed share
+of the stage delay. Two devices, because the
+fixed length spread of each one sets most of
+its mismatch and two draws halve it
+M4 0.3u: reset pull-down only} 120 -290 0 0 0.14 0.14 {}
+T {line wire} 305 140 0 0 0.14 0.14 {}
+T {M6 6u/0.25u: its threshold spread over
+the line's edge sets the tap; 1.5 um2
+M7 12u/0.25u: fast edge into the arbiter
+M5, M8 0.5u: reset devices
+Same on both lines, so the stage
+outputs see equal loads} 330 -290 0 0 0.14 0.14 {}
+T {NMOS 6u/0.25u, PMOS 3u/0.25u: the short
+L keeps the race between na and nb
+fast, and 1.5 um2 NMOS keep their
+threshold spread small} 670 -290 0 0 0.14 0.14 {}
 T {nb = NAND(stop_tap, na)} 660 280 0 0 0.14 0.14 {}
 T {M9 0.3u: reset pull-up only
-M10 4u/0.13u: as M2} -60 270 0 0 0.14 0.14 {}
-T {M11 3.5u/0.25u in nwell: the
-body-biased pull-up carries the
-slow delay; L 0.25u for trim gain
-M12 0.3u: reset pull-down only} 120 270 0 0 0.14 0.14 {}
-T {line wire} 275 540 0 0 0.14 0.14 {}
+M10 10u/0.25u: as M2} -60 600 0 0 0.14 0.14 {}
+T {M11, M30 4.1u/0.25u in nwell: the
+body-biased pull-up carries the slow
+delay; L 0.25u for trim gain, two
+devices as M3 and M29
+M12 0.3u: reset pull-down only} 120 600 0 0 0.14 0.14 {}
+T {line wire} 305 540 0 0 0.14 0.14 {}
 T {na = NAND(start_tap, nb)} 660 680 0 0 0.14 0.14 {}
 T {q: start reached the cell first} 960 -130 0 0 0.14 0.14 {}
 T {arbiter wire} 1195 140 0 0 0.14 0.14 {}
@@ -54,15 +62,22 @@ N 180 0 200 0 {lab=vddl}
 N 180 30 180 60 {lab=fout}
 N 180 60 180 90 {lab=fout}
 N 140 0 120 0 {lab=fm}
+N 120 -120 120 0 {lab=fm}
+N 120 -120 140 -120 {lab=fm}
+N 180 -150 180 -170 {lab=vddl}
+N 180 -120 200 -120 {lab=vddl}
+N 180 -90 260 -90 {lab=fout}
 N 120 0 120 60 {lab=fm}
 N 120 60 120 120 {lab=fm}
 N 120 120 140 120 {lab=fm}
 N 180 150 180 170 {lab=vss}
 N 180 120 200 120 {lab=vss}
 N 180 60 260 60 {lab=fout}
-N 260 60 260 -80 {lab=fout}
-N 260 60 260 120 {lab=fout}
-N 260 60 320 60 {lab=fout}
+N 260 60 260 -90 {lab=fout}
+N 260 -90 260 -330 {lab=fout}
+N 290 60 290 120 {lab=fout}
+N 260 60 290 60 {lab=fout}
+N 290 60 320 60 {lab=fout}
 N 380 -30 380 -50 {lab=vddl}
 N 380 0 400 0 {lab=vddl}
 N 380 30 380 60 {lab=stop_buffer}
@@ -142,15 +157,22 @@ N 180 400 200 400 {lab=nwell}
 N 180 430 180 460 {lab=sout}
 N 180 460 180 490 {lab=sout}
 N 140 400 120 400 {lab=sm}
+N 120 280 120 400 {lab=sm}
+N 120 280 140 280 {lab=sm}
+N 180 250 180 230 {lab=vddl}
+N 180 280 200 280 {lab=nwell}
+N 180 310 260 310 {lab=sout}
 N 120 400 120 460 {lab=sm}
 N 120 460 120 520 {lab=sm}
 N 120 520 140 520 {lab=sm}
 N 180 550 180 570 {lab=vss}
 N 180 520 200 520 {lab=vss}
 N 180 460 260 460 {lab=sout}
-N 260 460 260 320 {lab=sout}
-N 260 460 260 520 {lab=sout}
-N 260 460 320 460 {lab=sout}
+N 260 460 260 310 {lab=sout}
+N 260 310 260 220 {lab=sout}
+N 290 460 290 520 {lab=sout}
+N 260 460 290 460 {lab=sout}
+N 290 460 320 460 {lab=sout}
 N 380 370 380 350 {lab=vddl}
 N 380 400 400 400 {lab=vddl}
 N 380 430 380 460 {lab=start_buffer}
@@ -213,47 +235,50 @@ N 1020 550 1020 570 {lab=vss}
 N 1020 520 1040 520 {lab=vss}
 N 1020 460 1100 460 {lab=q}
 C {ipin.sym} -120 60 0 0 {name=p1 lab=fin}
-C {opin.sym} 260 -80 3 0 {name=p2 lab=fout}
+C {opin.sym} 260 -330 3 0 {name=p2 lab=fout}
 C {ipin.sym} -120 460 0 0 {name=p3 lab=sin}
-C {opin.sym} 260 320 3 0 {name=p4 lab=sout}
+C {opin.sym} 260 220 3 0 {name=p4 lab=sout}
 C {opin.sym} 1100 460 0 0 {name=p5 lab=q}
 C {opin.sym} 1100 60 0 0 {name=p6 lab=qb}
 C {iopin.sym} -120 720 0 1 {name=p7 lab=vddl}
 C {iopin.sym} -120 760 0 1 {name=p8 lab=nwell}
 C {iopin.sym} -120 800 0 1 {name=p9 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=M2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=M2 l=0.25u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -50 0 1 {name=l1 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 40 0 0 1 {name=l2 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 20 170 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 40 120 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 70 60 0 0 {name=l5 sig_type=std_logic lab=fm}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 0 0 0 {name=M3 l=0.25u w=7.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 0 0 0 {name=M3 l=0.25u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -120 0 0 {name=M29 l=0.25u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 -170 0 1 {name=l69 sig_type=std_logic lab=vddl}
+C {lab_pin.sym} 200 -120 0 1 {name=l70 sig_type=std_logic lab=vddl}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 120 0 0 {name=M4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -50 0 1 {name=l6 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 200 0 0 1 {name=l7 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 180 170 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 200 120 0 1 {name=l9 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 260 150 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 260 180 0 1 {name=l10 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 290 150 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 290 180 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 0 0 0 {name=M5 l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 120 0 0 {name=M6 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 120 0 0 {name=M6 l=0.25u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -50 0 1 {name=l11 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 400 0 0 1 {name=l12 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 380 170 0 1 {name=l13 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 400 120 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 430 60 0 0 {name=l15 sig_type=std_logic lab=stop_buffer}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=M7 l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=M7 l=0.25u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 120 0 0 {name=M8 l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -50 0 1 {name=l16 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 560 0 0 1 {name=l17 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 540 170 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 560 120 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 600 60 0 0 {name=l20 sig_type=std_logic lab=stop_tap}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=M17 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 0 0 1 {name=M18 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 120 0 0 {name=M19 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 210 0 1 {name=M20 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=M17 l=0.25u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 0 0 1 {name=M18 l=0.25u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 120 0 0 {name=M19 l=0.25u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 210 0 1 {name=M20 l=0.25u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -50 0 1 {name=l21 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 840 60 0 1 {name=l22 sig_type=std_logic lab=nb}
 C {lab_wire.sym} 740 165 0 0 {name=l23 sig_type=std_logic lab=stop_stack}
@@ -272,38 +297,41 @@ C {sg13g2_pr/cap_cpara.sym} 1180 150 0 0 {name=C3 model=cparasitic C=1f spicepre
 C {lab_pin.sym} 1180 120 0 1 {name=l33 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1180 180 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M10 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M10 l=0.25u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 350 0 1 {name=l35 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 40 400 0 1 {name=l36 sig_type=std_logic lab=nwell}
 C {lab_pin.sym} 20 570 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 40 520 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 70 460 0 0 {name=l39 sig_type=std_logic lab=sm}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 400 0 0 {name=M11 l=0.25u w=3.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 400 0 0 {name=M11 l=0.25u w=4.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 280 0 0 {name=M30 l=0.25u w=4.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 230 0 1 {name=l71 sig_type=std_logic lab=vddl}
+C {lab_pin.sym} 200 280 0 1 {name=l72 sig_type=std_logic lab=nwell}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 520 0 0 {name=M12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 350 0 1 {name=l40 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 200 400 0 1 {name=l41 sig_type=std_logic lab=nwell}
 C {lab_pin.sym} 180 570 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 200 520 0 1 {name=l43 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 260 550 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 260 580 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 290 550 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 290 580 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 400 0 0 {name=M13 l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 520 0 0 {name=M14 l=0.25u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 520 0 0 {name=M14 l=0.25u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 350 0 1 {name=l45 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 400 400 0 1 {name=l46 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 380 570 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 400 520 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 430 460 0 0 {name=l49 sig_type=std_logic lab=start_buffer}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=M15 l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=M15 l=0.25u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 520 0 0 {name=M16 l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 350 0 1 {name=l50 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 560 400 0 1 {name=l51 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 540 570 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 560 520 0 1 {name=l53 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 600 460 0 0 {name=l54 sig_type=std_logic lab=start_tap}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 400 0 0 {name=M21 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 400 0 1 {name=M22 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 520 0 0 {name=M23 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 610 0 1 {name=M24 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 400 0 0 {name=M21 l=0.25u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 400 0 1 {name=M22 l=0.25u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 520 0 0 {name=M23 l=0.25u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 610 0 1 {name=M24 l=0.25u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 350 0 1 {name=l55 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 840 460 0 1 {name=l56 sig_type=std_logic lab=na}
 C {lab_wire.sym} 740 565 0 0 {name=l57 sig_type=std_logic lab=start_stack}
