@@ -7,7 +7,8 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 # Crossings of the trim budget: corner and extra settings for signoff sim
 CHAIN_POINTS := "tt" "slow" "slow --at temp=85" "fast --at temp=-40" "fast"
 
-.PHONY: all netlists rtl test signoff codes cell-chain array-corners clean
+.PHONY: all netlists rtl test signoff codes cell-chain array-corners cell-mismatch capture-mismatch \
+	rail-mismatch channel-samples crossings clean
 
 all: netlists rtl
 
@@ -52,6 +53,34 @@ cell-chain: netlists
 # T1 and the arrival difference at cell 1 against the pin interval, at each corner
 array-corners: netlists
 	@for corner in tt slow fast; do signoff sim $(CONFIG) array --corner $$corner || exit 1; done
+
+# stage-pair, tap-path and arbiter sigma with each device group's share, at tt and ss/85 C
+# (16 fixed seeds; the bench runs four ngspice jobs itself)
+cell-mismatch: netlists
+	signoff sim $(CONFIG) cell_mismatch --corner tt --samples 0 --out build/cell_mismatch/tt
+	signoff sim $(CONFIG) cell_mismatch --corner slow --at temp=85 --samples 0 --out build/cell_mismatch/ss85
+
+# edge-capture pair sigma with each device's share, at tt and ss/85 C
+capture-mismatch: netlists
+	signoff sim $(CONFIG) capture_mismatch --corner tt --out build/capture_mismatch/tt
+	signoff sim $(CONFIG) capture_mismatch --corner slow --at temp=85 --out build/capture_mismatch/ss85
+
+# rail over mismatch at tt, 40 fixed seeds
+rail-mismatch: netlists
+	signoff sim $(CONFIG) rail_mismatch --corner tt --samples 40 -j 2 --out build/rail_mismatch
+
+# codes at the 16 centres over 30 fixed-seed mismatch samples at tt
+channel-samples: netlists rtl
+	signoff sim $(CONFIG) channel --corner tt --samples 30 -j 6 --out build/channel_samples
+
+# each block's shortest bench once at each crossing of the specification's ranges
+CROSSINGS := ss_hot_low ff_cold_high ff_hot_low ff_passives_wcs ss_passives_bcs
+CROSSING_BENCHES := "ldo_ac --at iload=0,1e-5,5e-5" "psrr --at iload=0,1e-5,5e-5" reset_droop bias \
+	"bias_ac --at code=0,15" startup cell_chain
+crossings: netlists
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do set -- $$bench; \
+		signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$1_$$corner || exit 1; \
+	done; done
 
 clean:
 	rm -rf build

@@ -37,6 +37,12 @@ rstop stop 0 50
 * THERM LOADS
 .include $ROOT/benches/include/therm_loads.spice
 
+* TOLERANCES
+* As the rail comes up the array's lines pass through states that clear has not yet set, and at the
+* default tolerances the deck stopped there with "timestep too small" (2.08 us at tt). A looser
+* current tolerance lets it through.
+.option abstol=1e-10 chgtol=1e-16
+
 .control
 save v(vdd) v(xdut.rail) v(xdut.xchan.nwell) i(vsteps)
 tran 2n 62u 0 20n

@@ -62,34 +62,61 @@ breakpoints, so the edges stay resolved at the coarser step.
 LDO rejection at ss/85 C
 ------------------------
 
-At ss/85 C, 1.08 V and 50 uA the rejection at 10 MHz is 24.3 dB, against the 26 dB design target and
-the 20 dB limit. The pass device has about 95 mV across it there (rail 0.986 V), below the model's saturation voltage
-of about 0.15 V, so its gm/gds is only 4.3. At minimum length that output conductance does not fall
-with width. Three attempts were recorded: W of 72u and 90u (23.5 and 22.3 dB), L of 0.15u and 0.18u at
-the same W/L (23.0 and 20.9 dB), and W of 44u and 36u (24.6 and 24.7 dB, with less margin). The
-56u/0.13u device (W/L 430) is kept. A larger pass device lowered both the margin and the rejection,
-because it added gate capacitance without lowering the output conductance.
+At ss/85 C, 1.08 V and 50 uA the first LDO gave 24.3 dB at 10 MHz, against the 26 dB design target and
+the 20 dB limit. The pass device had about 95 mV across it there (rail 0.986 V), below the model's
+saturation voltage of about 0.15 V, so its gm/gds was only 4.3. At minimum length that output
+conductance does not fall with width. Three attempts on the 50 pF rail were recorded: W of 72u and 90u
+(23.5 and 22.3 dB), L of 0.15u and 0.18u at the same W/L (23.0 and 20.9 dB), and W of 44u and 36u (24.6
+and 24.7 dB, with less margin). With the rail capacitance grown to 182 pF (below) the same point gives
+33.9 dB (`signoff sim signoff/agrvernier.toml psrr --corner slow --at temp=85 --at iload=5e-5`,
+schematic), so the design target is met there with the pass device still out of saturation.
+
 
 LDO error amplifier gain
 ------------------------
 
-The five-transistor OTA gives about 64 kohm and a gain near 10.5 at tt, against 50 kohm and a gain
-near 8 in the plan. Shorter inputs and narrower loads did not take it below about 60 kohm. The margin is
-still 57 deg or more at every corner and load (ff/-40 C, 50 uA is the lowest), so the sizes stand.
+The five-transistor OTA first gave about 64 kohm and a gain near 10.5 at tt, against 50 kohm and a gain
+near 8 in the plan. The longer mirror that the rail's offset needs (below) raised its output resistance
+to about 110 kohm (gain near 21), and above L = 0.13 um the mirror's Vsg no longer tracks the pass
+device's. A 0.26u mirror left the rail at 0.988 V at ss/-40 C against 0.997 V before. A rppd from the
+gate to the mirror node (R3) now sets the gain. It carries no current at balance, and the mirror repeats
+what it draws, so the gate sees half of it. Three values were tried with 150 pF on the rail:
+
+- 330 kohm: the margin fell to 52 deg at ff/-40 C, 1.32 V, 50 uA.
+- 127 kohm (gain 8.6): the rail fell to 0.971 V at ss/85 C, 1.08 V, 50 uA.
+- 254 kohm (gain 12.7 at tt, about 60 kohm at the gate): the rail holds 0.980 V there and the margin
+  is at least 58 deg.
+
+The plan's gain near 8 was set for 50 pF. With 182 pF the crossover stays below 10 MHz (5.8 MHz at tt,
+9.1 MHz at ff/-40 C) and the gate pole sits near 20 MHz, so 254 kohm is kept.
+
 
 Rail offset from mismatch
 -------------------------
 
-A scratch run of 40 mismatch seeds at tt and 10 uA gave a rail sigma of 9.1 mV (0.984 to 1.020 V), so
-3 sigma is about 27 mV, past the 2.5% that the well-bias budget assumes. The minimum-length mirror loads
-and the 2.5 um^2 input pair set it. No row holds the rail over mismatch yet, so the case is listed.
+A 40-seed run at tt and 10 uA gave a rail sigma of 9.1 mV on the first LDO, so 3 sigma (27 mV) was past
+the 25 mV that the well-bias budget assumes. Runs with mismatch left on one group at a time (mm_ok = 0
+on the rest) put 6.7 mV on the 5u/0.5u input pair, 4.0 mV on the 16u/0.13u mirror and 2.0 mV on the
+divider. The pair is now 20u/1u, the mirror 28u/0.36u and the divider resistors 1u wide, which leaves
+1.8, 1.4 and 0.9 mV. `make rail-mismatch` (`signoff sim signoff/agrvernier.toml rail_mismatch --corner
+tt --samples 40`, schematic) gives a mean of 0.999 V, a sigma of 3.55 mV and 3 sigma of 10.6 mV (0.9918
+to 1.0106 V), against 8.96 mV on the first LDO with the same bench.
+
 
 Rail overshoot at enable
 ------------------------
 
-The rail peaks at 1.12 V at tt and 1.22 V at fast about 60 ns after en rises, because the OTA pulls the
-pass gate up slowly and only the divider drains the rail. It settles well inside the 10 us allowed
-(startup bench: 2.1 to 2.7 us to 1% of the rail and 5 mV of the well bias).
+The first LDO's rail peaked at 1.12 V at tt and 1.22 V at fast about 60 ns after en rose, because the
+OTA pulls the pass gate down long before the rail answers and only the divider drains the rail. It
+settles well inside the 10 us allowed. With 182 pF the same start draws about 7 mA and brings the rail
+from 0 to 0.5 V in about 25 ns at tt; the peak was not measured again.
+
+A soft start was tried: the reference reached the OTA through 200 kohm and 5 pF, held at vss while en
+was low, so that the rail would follow a ramp of about 1 us. The input pair stays off until the
+reference passes about 0.3 V at slow, so the rail still jumped to 0.67 V, and the DAC string's tap
+then lagged the slowly rising rail by up to 0.5 V. The follower pulled the well after the tap, and
+the forward bias peaked at 464 mV at 5.5 us (startup_fbb, against 350 mV). With the fast start the
+well's 10 pF to the rail carries it up with the rail, so the soft start was dropped.
 
 Trim span of the Vernier cell
 -----------------------------
@@ -228,11 +255,12 @@ specified as undefined from power-up to the end of the first conversion (README,
 LDO pass device out of saturation
 ---------------------------------
 
-The plan sizes the pass device to stay saturated at ss/85 C, 1.08 V and 50 uA. There it has about
-95 mV across it against a saturation voltage near 0.15 V (`signoff sim signoff/agrvernier.toml psrr
---corner slow --at temp=85 --at iload=5e-5`: rail 0.986 V, 24.28 dB), which is what costs rejection at
-that point (see above). Rejection and phase margin meet their limits at every corner and load; the
-loss of saturation stays in signoff/pending under ldo_rejection_target.
+The plan sizes the pass device to stay saturated at ss/85 C, 1.08 V and 50 uA. There the rail sits at
+0.980 V with 100 mV across the pass device, and the model's saturation voltage does not fall below
+0.14 V at any width (0.154, 0.146, 0.142 and 0.139 V at W of 56u, 112u, 224u and 448u, with 94, 86, 79
+and 72 mV across), while gm/gds stays at 4.4 to 5.0. The device stays in triode there and stays listed
+under ldo_rejection_target. The 182 pF rail carries the rejection instead (33.9 dB at 10 MHz).
+
 
 Parallel netlisting
 -------------------
@@ -595,3 +623,158 @@ before any measure, the outputs stay at 0 through the reset and the capturing cl
 change to code 8 with valid high at the next edge, 7.1 ns, as the RTL says. The measures now carry
 names of their own (read_code0 to read_code4, read_valid); `make codes` then gave every code at its
 centre at tt.
+
+Vernier cell matching
+---------------------
+
+The cell mismatch bench (`make cell-mismatch`, benches/cell_mismatch.py) draws 16 fixed seeds with the
+kit's mismatch models on a chain of 12 cells on an ideal 1.0 V rail, at the code nearest 8 ps on the
+nominal chain. Cells 3 to 11 give the stage-pair differences and the tap paths (192 of each a figure).
+Each seed also carries 16 arbiters, each bisected to its balance with the edges of its own tap (256 in
+all). A group's share comes from the same seeds with mm_ok = 0 on every device outside the group. A
+2 ps maximum step moves no pair or tap figure by more than 0.03 ps against 1 ps. The run takes about
+63 CPU-minutes at each point, on four jobs.
+
+On the first cell it gives 1.36 ps a stage pair, 2.82 ps a tap path and 2.13 ps an arbiter at tt,
+code 7, which reproduces the earlier 1.33 and 2.65 ps (the arbiter now sees its own 166 ps tap rather
+than a ramp). Four attempts were recorded at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt (sizes in um, L = 0.25 um unless given)
+     - stage pair (ps)
+     - tap path (ps)
+     - arbiter (ps)
+   * - first cell: first NMOS 4/0.13, pull-ups 7.2 and 3.5, tap 1 and 2, NAND 2/0.5
+     - 1.36
+     - 2.82
+     - 2.13
+   * - every line device wider (first NMOS 8/0.2, pull-ups 14.4 and 7, tap 4 and 8/0.2, NAND 4/2),
+       28 devices, 8 seeds
+     - 0.95
+     - 1.23
+     - not run
+   * - delay moved onto the inner node (first NMOS 6/0.8 and 4.2/0.8, pull-ups 12/0.13), 4 seeds
+     - 1.58
+     - 1.00
+     - not run
+   * - pull-ups split in two, first NMOS 8/0.2, tap 6 and 10, NAND 6/3, 30 devices, 8 seeds
+     - 1.07
+     - 1.11
+     - not run
+   * - adopted: first NMOS 10, pull-ups 2 x 9 and 2 x 4.1, tap 6 and 12, NAND 6 (N) and 3 (P)
+     - 0.90
+     - 1.22
+     - 0.65
+
+Doubling every width left the pull-ups at 0.76 ps, because the kit's fixed 2 nm length spread sets most
+of their mismatch, so each pull-up is drawn as two devices (0.51 ps). Moving the delay onto a slow
+inner node made the pair worse, because the long first NMOS carries the same relative spread and loads
+the line. The adopted cell has 30 devices (28 before). Its figures at tt (code 8) and at ss/85 C
+(code 10), in ps (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - tt
+     - ss/85 C
+     - budget at ss/85 C (tt)
+   * - stage pair
+     - 0.90 (first inverters 0.55, pull-ups 0.51)
+     - 1.08 (0.67, 0.61)
+     - 0.7 (0.6)
+   * - tap path
+     - 1.22 (first tap inverter 0.85, second 0.67, pull-ups 0.21)
+     - 1.50 (1.05, 0.82, 0.27)
+     - 0.4 (0.35)
+   * - arbiter
+     - 0.65
+     - 0.80
+     - 0.4 (0.35)
+   * - fast / slow stage, tap delay
+     - 89.2 / 97.5, 94.3
+     - 110.4 / 118.2, 116.8
+     -
+
+The group shares of the stage pair add up to about 72% of its variance at both points, and the cause of
+the rest was not found. A 90 ps stage needs about 0.45% of drive matching on each device that sets
+its delay, and the first inverter (its threshold against a 70 ps line edge) and the pull-ups' fixed
+length spread still give about 0.5 ps each. The tap path would need about 4 um^2 of gate on each
+line node to reach 0.35 ps, which slows the line in turn. All three terms stay over their budgets
+after these attempts and are listed as cell_mismatch with these figures. The charge drawn from the rail
+while the array converts rose from 2.5 to 6.1 pC at tt (array bench).
+
+Edge-capture pair mismatch
+--------------------------
+
+The edge-capture bench (`make capture-mismatch`, benches/capture_mismatch.py) drives two edge captures
+from one 100 ps edge through 50 ohm each, each loading a lead cell as in the array, and takes the
+sigma of their output-arrival difference over 64 pairs, with each device's share from mm_ok = 0 on
+the rest. It also checks the function: a 200 ps pulse held, clear dominant, reset with the input still
+high, and an output edge that matches the lead cell's own stage.
+
+The first edge capture gave 3.21 ps at tt. The set NAND's 2u/0.13u pull-up gave 2.64 ps of it,
+because it turned on slowly from the receiver's edge; the receiver NMOS gave 1.15 ps, the hold NAND's
+lower NMOS 1.07 ps and the driver 0.78 ps. The four-gate path is now two gates: a receiver that is
+also the latch (setb = NOT(clearb AND (in OR out)), with the clear switch in its stack), then the
+driver.
+
+- The first two-gate version still had a 0.78 ps driver share. setb fell in 42 ps, so one 7.2u/0.25u
+  pull-up took about 60 ps to turn on. Three receiver NMOS of 6u/0.25u and four separately drawn
+  driver PMOS of 3.2u/0.3u fixed it.
+- A driver at L = 0.5 um slowed the output edge to 71 ps against 45 ps for a line stage, so L stays at
+  0.3 um.
+- Four driver devices at full width gave a 35 ps edge, sharper than a line stage's, so the total width
+  is set for the same 20 to 80% rise as the lead cell's stage into the same load (63.4 against 64.2 ps
+  at tt). It must be set again whenever the line stage changes.
+- A 0.5u clear-inverter PMOS left clearb still settling at the first edge, so it is 1u.
+
+The pair now gives 0.43 ps at tt and 0.53 ps at ss/85 C (`signoff sim signoff/agrvernier.toml
+capture_mismatch --corner tt` and `--corner slow --at temp=85`, schematic), with 15 devices as before.
+A sigma from 64 pairs carries about 9%, and another device order gave 0.48 to 0.53 ps. The capture
+alone now holds a 60 ps pulse at tt, slow, ss/85 C, fast and ff/-40 C. Its output takes 1.7 to 2.7 ns
+to clear after clear rises with the input still high, well inside the 20 ns clear pulse.
+
+T1 centring
+-----------
+
+With the new cell and edge capture, T1 came out 3.4 ps above one step at tt (12.50 ps against a step
+of 9.11 ps at code 7, 1.37 LSB), 3.9 ps at slow and 2.9 ps at fast, about 4% of a stage at each. An
+NMOS gate of 2u/0.25u on the stop line ahead of cell 1 (xskew in spice/vernier_array.spice) slows that
+line by as much and tracks the corner, because it loads a line stage. On the array bench T1 is then
+0.98, 1.00 and 0.95 LSB at tt, slow and fast (1u gave 10.69 ps at tt, 2u 8.91 ps). Weakening the
+stop tap's second inverter to do the same pushed T1 the wrong way, because the tap buffer couples
+back onto the line.
+
+Array operating point with the larger cell
+------------------------------------------
+
+The array bench's operating point failed at slow with the larger cell ("timestep too small" in the
+transient operating point). The bench now sets every cell's reset state with .nodeset (inner nodes,
+buffers and NAND outputs at the rail, and the edge captures' setb and pull), as the channel's decks
+do, and converges at every corner. The cell mismatch decks do the same.
+
+Narrow stop pulses in the channel decks
+---------------------------------------
+
+A stop pulse narrower than the 100 ps rise put the fall's first corner before the rise's last one, so
+the PWL's times did not increase (1.1 ns, then 1.06 ns for 60 ps), and the listed 60 ps case did not
+drive the pulse that it named. The drive now cuts the two ramps where they meet, so the half-level
+crossings are exactly the pulse width apart (a triangle peaking at 80% of vdd for 60 ps), and
+tests/test_channel.py checks the widths at 60, 150 and 200 ps.
+
+Start-up with the larger cell
+-----------------------------
+
+With the larger cell and the 182 pF rail the startup bench stopped at tt ("timestep too small" at
+2.08 us, reported at the bias mirror's enable node), and with the soft start above at slow (3.37 us).
+Saving every node up to that point showed the array's line nodes moving at about 20 V/us as the rail
+passed 0.5 to 0.6 V: in weak inversion the wide pull-ups outleak the 0.3u reset devices, so the lines
+come up in states that clear sets only once the rail passes the thresholds. At slow, a 1 fF load on the
+enable node, a 10 ns maximum step, a 1e-10 gmin, a relative tolerance of 1e-3 and trapezoidal
+integration all stopped at the same point. A 1 Gohm shunt on every node and a current tolerance of
+1e-10 A with a charge tolerance of 1e-16 C both passed. The startup deck now sets the latter, which
+adds no current to the circuit, and passes at tt, slow and fast with the fast start (startup 2.41 /
+2.67 / 2.13 us, rail 1.001 / 0.992 / 1.006 V, startup_fbb 321.4 / 322.2 / 319.0 mV, schematic).

@@ -183,3 +183,80 @@ it. A status of open means that the covering run does not exist yet or does not 
      - startup bench in CI at tt, slow and fast: startup 2.1 to 2.7 us, rail 0.999 to 1.009 V,
        startup_fbb at most 324.6 mV (schematic)
      - closed on the schematic
+   * - CR1
+     - serious
+     - On a chain of 12 cells at tt, code 7, the delay difference of a stage pair had a sigma of
+       1.33 ps against 0.7 ps. The first inverters' 4/0.13 um NMOS gave 0.91 ps of it and the second
+       inverters' pull-ups 0.69 ps. The kit draws a fixed 2 nm of L and 4 nm of W for each instance, so
+       an L = 0.13 um device carries about 1.5% of drive mismatch at any width.
+     - The stage delay stays near 90 ps for the trim's reach, so the relative mismatch falls instead:
+       longer devices with more gate area, width and length ahead of instance count.
+     - cell mismatch run at tt and ss/85 C with the share of each device group (make cell-mismatch);
+       function_mismatch in CI
+     - STATUS_CR1
+   * - CR2
+     - serious
+     - The tap path from a line node to its arbiter input took 166 ps, and its start-minus-stop
+       difference had a sigma of 2.65 ps a cell, which adds straight to that cell's threshold.
+     - A short tap on matched devices, with equal loads on both lines.
+     - cell mismatch run (tap path); function_mismatch in CI
+     - STATUS_CR2
+   * - CR3
+     - serious
+     - The arbiter alone, 64 instances with 62.5 ps input ramps, had an offset sigma of 1.57 ps, and
+       1.65 ps with the 121 ps edges its taps gave in a conversion.
+     - Arbiter offset within 0.4 ps at ss/85 C with the edges its own tap gives.
+     - cell mismatch run (arbiter instances alone in one mismatch run)
+     - STATUS_CR3
+   * - CR4
+     - serious
+     - Two edge captures fed from one edge differed by 3.16 ps (one sigma) at their outputs, and about
+       3.7 ps with the line-start dummies. This moves every threshold of a channel together.
+     - Input offset within 1.3 ps at ss/85 C for both edge captures and the line-start dummies.
+     - edge-capture pair mismatch run (make capture-mismatch); function_mismatch in CI
+     - STATUS_CR4
+   * - CR5
+     - serious
+     - The four measured sigmas, put into thresholds of 40,000 fixed-seed dies, gave a 3-sigma INL of
+       1.72 LSB at the worst code, and 6.8% of dies had a code error beyond 1 LSB at the code centres,
+       so a five-sample function_mismatch run fails about one time in three.
+     - Random budget at tt of 0.7, 0.5, 0.5 and 1.5 ps for stage pair, tap, arbiter and input offset,
+       since tightened by RB1.
+     - function_mismatch in CI (five samples); 30-sample channel run at tt (make channel-samples); the
+       model's inl row
+     - STATUS_CR5
+   * - RB1
+     - serious
+     - The inl row takes the largest mean plus 3 sigma, and the mean is not zero: the rail's droop within
+       a conversion bows the transfer curve and T1 sits off 1 LSB, which gave an end-point INL of 0.16,
+       0.15 and 0.24 LSB at tt, slow and fast with no mismatch. The row is also held at slow, where the
+       trimmed stages are 15 to 20% longer and every sigma in ps grows with them.
+     - Random budget held at ss/85 C at its trimmed code: 0.7 ps a stage pair, 0.4 ps a tap path, 0.4 ps
+       an arbiter and 1.3 ps of input offset. End-point INL with no mismatch within 0.1 LSB at every
+       corner.
+     - cell mismatch run at ss/85 C; sweep bench prints the end-point INL (inl_lsb) at every corner
+     - STATUS_RB1
+   * - RB2
+     - serious
+     - Splitting a device into N instances averages the fixed L term but raises the fixed W term of each
+       narrower one, so no split alone reaches 0.7 ps a pair; more gate area is needed, and with it
+       more charge while the lines run, more droop and a larger bow.
+     - The pair is sized on gate area and instance count together, and the rail capacitance grows with
+       the lines' charge.
+     - cell mismatch run; power bench (charge per conversion); channel bench (droop); sweep bench
+       (end-point INL)
+     - STATUS_RB2
+   * - RB4
+     - moderate
+     - Most of a conversion's CPU evaluates the array's transistors, so splitting every line device
+       into many instances would double a conversion's cost and take CI near an hour.
+     - Width and length ahead of instance count. Long runs stay in make targets.
+     - device count of the cell; CPU of the clean-clone CI, recorded in the design notes
+     - STATUS_RB4
+   * - RB5
+     - moderate
+     - An arbiter on the line node itself would add about 18 fF to a 25 to 30 fF node, slow the stage
+       and its matching, and decide on the line's slow edge.
+     - A short tap buffer stays between the line node and the arbiter, its load counted in the line.
+     - cell mismatch run (stage pair and tap path)
+     - STATUS_RB5
