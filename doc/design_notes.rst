@@ -778,3 +778,120 @@ integration all stopped at the same point. A 1 Gohm shunt on every node and a cu
 1e-10 A with a charge tolerance of 1e-16 C both passed. The startup deck now sets the latter, which
 adds no current to the circuit, and passes at tt, slow and fast with the fast start (startup 2.41 /
 2.67 / 2.13 us, rail 1.001 / 0.992 / 1.006 V, startup_fbb 321.4 / 322.2 / 319.0 mV, schematic).
+
+Crossings
+---------
+
+Each block's shortest bench was run once at the crossings that the specification's ranges allow,
+outside CI, with benches/crossings.toml (`make crossings`, schematic): ss at 85 C and 1.08 V with the
+passives at wcs, ff at -40 C and 1.32 V and ff at 85 C and 1.08 V with the passives at bcs, and 1.2 V at
+27 C with rppd and cap_cmim at the corner opposite the transistors. Each figure is the worst over the
+bench's loads or codes. The LDO and well-bias benches ran on the final LDO; the startup and cell-chain
+benches on the final cell, edge capture and array. The edge capture's function (200 ps and 60 ps pulses
+held, clear dominant, reset with the input high) was checked at ss/-40 C, ss/85 C, ff/85 C and
+ff/-40 C with its own bench's function deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - bench, figure
+     - ss 85 C 1.08 V
+     - ff -40 C 1.32 V
+     - ff 85 C 1.08 V
+     - ff 27 C, passives wcs
+     - ss 27 C, passives bcs
+     - limit
+   * - ldo
+     - ldo_ac, pm_deg
+     - 78.8
+     - 59.95
+     - 78.9
+     - 70.2
+     - 70.3
+     - at least 45 (design 55)
+   * - ldo
+     - ldo_ac, rail_v
+     - 0.980 to 0.999
+     - 0.996 to 1.004
+     - 0.994 to 1.011
+     - 0.997 to 1.009
+     - 0.983 to 0.996
+     - 0.975 to 1.025 (design)
+   * - ldo
+     - psrr, rejection_db
+     - 33.9
+     - 46.9
+     - 30.2
+     - 48.9
+     - 37.3
+     - at least 20 (design 26)
+   * - ldo
+     - reset_droop, error_100ns_pct
+     - 0.54
+     - 0.03
+     - 0.43
+     - 0.29
+     - 0.26
+     - at most 1 (design)
+   * - dac_string, well_buffer
+     - bias, fbb_low_mv / fbb_high_mv
+     - 70.1 / 320.8
+     - 63.9 / 320.4
+     - 69.9 / 323.7
+     - 66.2 / 321.7
+     - 66.8 / 319.9
+     - at least 50 / at most 350
+   * - well_buffer
+     - bias_ac, pm_deg
+     - 89.9
+     - 88.4
+     - 89.9
+     - 89.6
+     - 88.7
+     - at least 45
+   * - whole channel (bias_mirror, level_shifter)
+     - startup, settle_us
+     - 3.64
+     - 1.44
+     - 2.18
+     - 2.28
+     - 2.58
+     - at most 10
+   * - whole channel
+     - startup, rail_v
+     - 0.995
+     - 1.002
+     - 1.003
+     - 1.006
+     - 0.993
+     - 0.97 to 1.03
+   * - whole channel
+     - startup, fbb_peak_mv
+     - 319.8
+     - 321.4
+     - 321.2
+     - 321.6
+     - 320.0
+     - at most 350
+   * - whole channel
+     - startup, rail_step_move_mv
+     - 1.64
+     - 0.41
+     - 1.63
+     - 0.71
+     - 1.11
+     - under 10 (design)
+   * - vernier_cell
+     - cell_chain, step at codes 0 / 7 / 15 (ps)
+     - 17.25 / 10.56 / 3.13
+     - 11.35 / 6.99 / 2.10
+     - 9.79 / 5.28 / 0.18
+     - 10.97 / 6.44 / 1.34
+     - 18.17 / 11.50 / 4.11
+     - 8 ps reached between codes 0 and 15
+
+Every block works at every crossing and every row holds. Two design aims miss there and stay listed:
+the follower's error is -5.4 mV at ss/85 C and 6.0 mV at ff/-40 C against 4 mV (follower_error), and
+the pass device is out of saturation at ss/85 C, 1.08 V (ldo_rejection_target). At ff/85 C the step
+reaches 8 ps near code 3, and code 15 gives only 0.18 ps, so the trim has codes to spare at both ends.

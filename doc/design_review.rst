@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work, and again after the first schematics of vernier_cell,
-edge_capture and level_shifter had been simulated. Each finding is kept below with the run that covers
+The plan was reviewed before design work, again after the first schematics of vernier_cell,
+edge_capture and level_shifter had been simulated, and twice more once the first channel converted
+(CR and RB rows). Each finding is kept below with the run that covers
 it. A status of open means that the covering run does not exist yet or does not pass.
 
 .. list-table::
@@ -193,28 +194,28 @@ it. A status of open means that the covering run does not exist yet or does not 
        longer devices with more gate area, width and length ahead of instance count.
      - cell mismatch run at tt and ss/85 C with the share of each device group (make cell-mismatch);
        function_mismatch in CI
-     - STATUS_CR1
+     - open: 0.90 ps at tt and 1.08 ps at ss/85 C after four recorded attempts (cell_mismatch in signoff/pending); function_mismatch met
    * - CR2
      - serious
      - The tap path from a line node to its arbiter input took 166 ps, and its start-minus-stop
        difference had a sigma of 2.65 ps a cell, which adds straight to that cell's threshold.
      - A short tap on matched devices, with equal loads on both lines.
      - cell mismatch run (tap path); function_mismatch in CI
-     - STATUS_CR2
+     - open: 1.22 ps at tt and 1.50 ps at ss/85 C (cell_mismatch in signoff/pending)
    * - CR3
      - serious
      - The arbiter alone, 64 instances with 62.5 ps input ramps, had an offset sigma of 1.57 ps, and
        1.65 ps with the 121 ps edges its taps gave in a conversion.
      - Arbiter offset within 0.4 ps at ss/85 C with the edges its own tap gives.
      - cell mismatch run (arbiter instances alone in one mismatch run)
-     - STATUS_CR3
+     - open: 0.65 ps at tt and 0.80 ps at ss/85 C over 256 arbiters (cell_mismatch in signoff/pending)
    * - CR4
      - serious
      - Two edge captures fed from one edge differed by 3.16 ps (one sigma) at their outputs, and about
        3.7 ps with the line-start dummies. This moves every threshold of a channel together.
      - Input offset within 1.3 ps at ss/85 C for both edge captures and the line-start dummies.
      - edge-capture pair mismatch run (make capture-mismatch); function_mismatch in CI
-     - STATUS_CR4
+     - edge captures closed on the schematic (0.43 ps at tt, 0.53 ps at ss/85 C); with the two line-start pairs at 1.08 ps each the input offset comes to about 1.6 ps at ss/85 C (an estimate from the two figures, listed under cell_mismatch)
    * - CR5
      - serious
      - The four measured sigmas, put into thresholds of 40,000 fixed-seed dies, gave a 3-sigma INL of
@@ -224,7 +225,7 @@ it. A status of open means that the covering run does not exist yet or does not 
        since tightened by RB1.
      - function_mismatch in CI (five samples); 30-sample channel run at tt (make channel-samples); the
        model's inl row
-     - STATUS_CR5
+     - function_mismatch met on the schematic (0 to 1 LSB over the five samples); the inl row waits for the model
    * - RB1
      - serious
      - The inl row takes the largest mean plus 3 sigma, and the mean is not zero: the rail's droop within
@@ -245,7 +246,7 @@ it. A status of open means that the covering run does not exist yet or does not 
        the lines' charge.
      - cell mismatch run; power bench (charge per conversion); channel bench (droop); sweep bench
        (end-point INL)
-     - STATUS_RB2
+     - rail grown to 182 pF for 6.1 pC a conversion on the array bench (2.5 pC before); droop within a conversion 32 mV at tt (41 mV before)
    * - RB4
      - moderate
      - Most of a conversion's CPU evaluates the array's transistors, so splitting every line device
@@ -259,4 +260,4 @@ it. A status of open means that the covering run does not exist yet or does not 
        and its matching, and decide on the line's slow edge.
      - A short tap buffer stays between the line node and the arbiter, its load counted in the line.
      - cell mismatch run (stage pair and tap path)
-     - STATUS_RB5
+     - closed: the arbiter takes a two-inverter tap, 94 ps long at tt

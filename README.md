@@ -10,7 +10,7 @@ forward body bias that this gives trims the step at each corner.
 
 ```
  vdd (1.08-1.32 V) ─┬──────────────┬──────────────────────────┐
- vref ──────────────┤  ldo         │ rail 1.0 V (50 pF)       │
+ vref ──────────────┤  ldo         │ rail 1.0 V (182 pF)      │
  ibias ─ bias_mirror┼─ nbias ─────►│                          │
  en ────────────────┘              └──┬─────────────┬─────────┘
  trim[3:0] ─► dac_string ─ tap ─► well_buffer ─ nwell (rail - 65..325 mV)
@@ -131,6 +131,11 @@ Design runs outside CI:
 | `make codes` | the channel bench at tt without mismatch samples |
 | `make cell-chain` | step at codes 0, 7 and 15 on a short chain of cells, at tt and the four crossings of ss and ff with -40 and 85 C |
 | `make array-corners` | T1 and the arrival difference at cell 1's arbiter for a 60 ps interval at the pins, at each corner |
+| `make cell-mismatch` | stage-pair, tap-path and arbiter sigma with each device group's share, at tt and ss/85 C (16 fixed seeds) |
+| `make capture-mismatch` | the two edge captures' output-arrival sigma with each device's share, at tt and ss/85 C |
+| `make rail-mismatch` | the rail over 40 fixed-seed mismatch samples at tt |
+| `make channel-samples` | the channel bench at tt over 30 fixed-seed mismatch samples |
+| `make crossings` | each block's shortest bench once at each crossing of the specification's ranges (benches/crossings.toml) |
 | `signoff sim signoff/agrvernier.toml BENCH --corner tt` | one bench at one corner |
 
 ## Layout of the repository
