@@ -236,7 +236,7 @@ it. A status of open means that the covering run does not exist yet or does not 
        an arbiter and 1.3 ps of input offset. End-point INL with no mismatch within 0.1 LSB at every
        corner.
      - cell mismatch run at ss/85 C; sweep bench prints the end-point INL (inl_lsb) at every corner
-     - STATUS_RB1
+     - open: end-point INL with no mismatch 0.15 LSB at slow (inl_mean in signoff/pending), random terms as CR1 to CR4; the inl row waits for the model
    * - RB2
      - serious
      - Splitting a device into N instances averages the fixed L term but raises the fixed W term of each
@@ -253,7 +253,7 @@ it. A status of open means that the covering run does not exist yet or does not 
        into many instances would double a conversion's cost and take CI near an hour.
      - Width and length ahead of instance count. Long runs stay in make targets.
      - device count of the cell; CPU of the clean-clone CI, recorded in the design notes
-     - STATUS_RB4
+     - 30 devices a cell (28 before), no split beyond the pull-ups; the channel bench at tt costs 755 s of CPU against about 590 s; CI cost in the design notes (ci_budget in signoff/pending)
    * - RB5
      - moderate
      - An arbiter on the line node itself would add about 18 fF to a 25 to 30 fF node, slow the stage
