@@ -38,13 +38,19 @@ def binary_code(levels, threshold):
     return int(sum(int(bit) << k for k, bit in enumerate(bits)))
 
 
-def dnl(thresholds_ps):
-    """DNL of the 16 codes from thresholds T1..T16, with T0 = 0 and LSB = T16/16."""
+def thresholds(thresholds_ps):
+    """T1..T16 as an array, refused unless there are 16 rising from zero."""
     upper = finite(thresholds_ps, "thresholds")
     if upper.size != 16:
         raise MeasurementError(f"need 16 thresholds, got {upper.size}")
     if np.any(np.diff(upper) <= 0) or upper[0] <= 0:
         raise MeasurementError("thresholds are not rising from zero")
+    return upper
+
+
+def dnl(thresholds_ps):
+    """DNL of the 16 codes from thresholds T1..T16, with T0 = 0 and LSB = T16/16."""
+    upper = thresholds(thresholds_ps)
     edges = np.concatenate(([0.0], upper))
     lsb = upper[-1] / 16
     return np.diff(edges) / lsb - 1.0
@@ -52,11 +58,7 @@ def dnl(thresholds_ps):
 
 def inl(thresholds_ps):
     """End-point INL at T1..T16 in LSB, with T0 = 0 and LSB = T16/16, so T16's own INL is zero."""
-    upper = finite(thresholds_ps, "thresholds")
-    if upper.size != 16:
-        raise MeasurementError(f"need 16 thresholds, got {upper.size}")
-    if np.any(np.diff(upper) <= 0) or upper[0] <= 0:
-        raise MeasurementError("thresholds are not rising from zero")
+    upper = thresholds(thresholds_ps)
     lsb = upper[-1] / 16
     return upper / lsb - np.arange(1, 17)
 

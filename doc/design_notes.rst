@@ -128,9 +128,9 @@ stage delay, with L = 0.25 um on both lines (3.5u in the biased n-well on the sl
 fast line). The slow/fast ratio therefore tracks process, and the forward body bias acts on the
 pull-up that carries most of the slow delay.
 
-The step at codes 0, 7 and 15, on a chain of two lead cells, six measured cells and an end cell (rail
+The step at codes 0, 7 and 15, on a chain of two line-start cells, six measured cells and an end cell (rail
 1.0 V and the well from bench sources), comes from `make cell-chain` (schematic, 5 ps maximum time
-step):
+step). The figures are those of the cell sized for matching (see Vernier cell matching below):
 
 .. list-table::
    :header-rows: 1
@@ -143,52 +143,54 @@ step):
      - span
      - fast / slow stage at code 7 (ps)
    * - tt, 27 C
-     - 13.65
-     - 8.37
-     - 2.50
-     - 0.74
-     - 5.46
-     - 85.6 / 93.9
-   * - ss, -40 C
-     - 16.67
-     - 10.33
-     - 3.37
-     - 0.89
-     - 4.95
-     - 98.8 / 109.1
-   * - ss, 85 C
-     - 16.78
-     - 10.39
-     - 3.31
-     - 0.90
+     - 14.47
+     - 8.97
+     - 2.86
+     - 0.77
      - 5.06
-     - 104.0 / 114.4
+     - 89.4 / 98.4
+   * - ss, -40 C
+     - 18.65
+     - 12.19
+     - 5.10
+     - 0.90
+     - 3.66
+     - 96.3 / 108.5
+   * - ss, 85 C
+     - 17.25
+     - 10.56
+     - 3.13
+     - 0.94
+     - 5.52
+     - 110.6 / 121.1
    * - ff, -40 C
-     - 10.11
-     - 5.86
-     - 1.10
-     - 0.60
-     - 9.17
-     - 69.1 / 75.0
+     - 11.35
+     - 6.99
+     - 2.10
+     - 0.62
+     - 5.41
+     - 70.1 / 77.1
    * - ff, 85 C
-     - 9.61
-     - 5.43
-     - 0.71
-     - 0.59
-     - 13.56
-     - 72.5 / 77.9
+     - 9.79
+     - 5.28
+     - 0.18
+     - 0.64
+     - 54.4
+     - 81.4 / 86.7
 
-Every point reaches 8 +/- 0.5 ps between codes 3 and 10, and tt lands at code 7 or 8. The span is at
-least 4.9. Two aims of the budget are missed. The corner spread at a fixed code is 1.75 at code 0 and
-1.91 at code 7, against about 1.7, and the stage delays are 70 to 105 ps rather than 40 to 50 ps. The
-spread comes from the first inverter, whose share of the step swings from +5.7 ps at ss/-40 C to
--0.3 ps at ff/85 C. At 1.0 V an L = 0.25 um PMOS gives about a quarter of the current of a
-minimum-length NMOS of the same width, so no sizing reached a 40 to 50 ps stage. The longer stage
-raises the trim gain to 0.6 to 0.9 ps a code, which still keeps the trim within +/- 0.45 ps. The span
-costs nothing in reach, so the sizes stand.
+Every point reaches 8 +/- 0.5 ps with at least three codes to spare at the ends: tt at code 8, ss/-40 C
+near 12, ss/85 C at 10, ff/-40 C near 5 and ff/85 C near 3. The span is at least 3.7. The first cell
+gave 13.65 / 8.37 / 2.50 ps at tt and 9.61 / 5.43 / 0.71 ps at ff/85 C, with stages of 85.6 / 93.9 ps at
+tt. Two aims of the budget are missed. The corner spread at a fixed code is 1.91 at code 0 and 2.31 at
+code 7 (1.75 and 1.91 on the first cell), against about 1.7, and the stage delays are 70 to 121 ps
+rather than 40 to 50 ps. The spread comes from the first inverter, whose share of the step swings with
+the corner. At 1.0 V an L = 0.25 um PMOS gives about a quarter of the current of a minimum-length NMOS
+of the same width, so no sizing reached a 40 to 50 ps stage. The longer stage raises the trim gain to
+0.6 to 0.9 ps a code, which still keeps the trim within +/- 0.47 ps. The span costs nothing in reach,
+so the sizes stand.
 
-Sizing attempts (fast inverter NMOS / fast pull-up / slow pull-up, L = 0.25 um unless given; step at
-codes 0/7/15 in ps):
+The first cell was sized in these attempts (fast inverter NMOS / fast pull-up / slow pull-up,
+L = 0.25 um unless given; step at codes 0/7/15 in ps):
 
 - 4u / 3u / 2u: tt 18.1/10.7/2.6, ff/85 C 13.6/7.9/1.4. The fast stage took 108 ps.
 - 6u / 8u / 6u, tt only: 3.7/-0.7/-5.7. A width ratio of 1.33 leaves too little step.
@@ -199,7 +201,7 @@ codes 0/7/15 in ps):
 - 4u / 7u / 3.5u at L = 0.35 um: spread 1.57 at code 0, but a gain of 1.15 ps a code at ss, too
   coarse for +/- 0.5 ps.
 - 3u / 6u / 3u: ss/-40 C 15.1/8.7/1.6, ff/85 C 9.2/4.9/0.0. Spread 1.65.
-- 4u / 7.2u / 3.5u: adopted (the table above).
+- 4u / 7.2u / 3.5u: adopted for the first cell.
 
 Cell-chain time step
 --------------------
@@ -607,8 +609,144 @@ reset devices four times larger in area, at the same drive, left the scatter whe
 1.8 ps a pair, 3.3 to 4.0 ps a tap), because each slowed the stages. The stages take 86 to 100 ps and
 the tap paths 171 to 192 ps, against the 40 to 50 ps a stage of the plan, so the same relative mismatch
 gives two to four times the time. The fix is a cell whose stages and taps are both shorter and larger,
-at more current; it moves every figure of the channel and is the next attempt. The row stays unmet and
-listed.
+at more current; it moves every figure of the channel and is the next attempt.
+
+*Third attempt: the matched cell.* With the cell, edge capture and T1 centring of the sections above,
+the channel bench at tt gives a largest code error of 0, 1, 0, 1 and 1 LSB over its five samples
+(function_mismatch met, schematic). `make channel-samples` (`signoff sim signoff/agrvernier.toml
+channel --corner tt --samples 30 -j 6`, schematic, about 4 CPU-hours) ran the same bench over 30
+fixed seeds, whose first five are those of CI. No sample gives an error beyond 1 LSB. Twelve give every
+code at its centre, and eighteen miss by 1 LSB at one or more centres. Sample 16 reads one low at ten
+centres, the mark of an input offset that moves every threshold together. The codes at the 16 centres,
+the bias code from each sample's own trim and the largest error of every sample:
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - bias code
+     - codes at the centres of codes 0 to 15
+     - largest error (LSB)
+   * - 1
+     - 9
+     - 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+     - 0
+   * - 2
+     - 8
+     - 0 1 2 4 4 5 6 7 8 9 10 11 12 13 14 15
+     - 1
+   * - 3
+     - 8
+     - 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+     - 0
+   * - 4
+     - 8
+     - 0 1 2 3 4 5 6 7 8 9 11 11 12 13 14 15
+     - 1
+   * - 5
+     - 8
+     - 0 1 2 3 4 5 6 6 8 9 10 11 12 13 14 15
+     - 1
+   * - 6
+     - 8
+     - 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+     - 0
+   * - 7
+     - 9
+     - 0 1 2 3 4 5 6 6 7 9 9 11 12 13 14 15
+     - 1
+   * - 8
+     - 9
+     - 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+     - 0
+   * - 9
+     - 8
+     - 0 1 2 3 4 5 6 7 8 8 10 11 12 13 14 15
+     - 1
+   * - 10
+     - 9
+     - 0 1 2 2 4 5 6 7 8 8 10 11 12 13 14 15
+     - 1
+   * - 11
+     - 8
+     - 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+     - 0
+   * - 12
+     - 8
+     - 0 1 2 3 4 5 6 7 7 9 10 11 12 13 14 15
+     - 1
+   * - 13
+     - 9
+     - 0 0 2 3 3 4 6 7 8 9 10 11 12 13 14 15
+     - 1
+   * - 14
+     - 8
+     - 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+     - 0
+   * - 15
+     - 8
+     - 0 1 2 3 4 5 5 7 8 9 10 11 12 13 14 15
+     - 1
+   * - 16
+     - 8
+     - 0 1 1 2 4 4 5 6 7 8 9 10 12 12 14 15
+     - 1
+   * - 17
+     - 9
+     - 0 1 1 3 4 5 6 7 8 9 10 11 12 13 14 15
+     - 1
+   * - 18
+     - 8
+     - 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+     - 0
+   * - 19
+     - 8
+     - 0 1 2 3 3 4 5 6 8 9 10 11 12 13 14 15
+     - 1
+   * - 20
+     - 8
+     - 0 0 2 3 3 5 5 7 8 9 9 11 12 13 14 15
+     - 1
+   * - 21
+     - 8
+     - 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+     - 0
+   * - 22
+     - 8
+     - 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+     - 0
+   * - 23
+     - 9
+     - 0 1 2 3 4 5 6 7 8 9 9 11 12 13 14 15
+     - 1
+   * - 24
+     - 8
+     - 0 0 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+     - 1
+   * - 25
+     - 9
+     - 0 1 2 3 4 5 6 7 8 10 10 11 12 13 14 15
+     - 1
+   * - 26
+     - 9
+     - 0 1 2 3 4 5 6 8 8 9 10 11 12 13 14 15
+     - 1
+   * - 27
+     - 9
+     - 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+     - 0
+   * - 28
+     - 8
+     - 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+     - 0
+   * - 29
+     - 9
+     - 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+     - 0
+   * - 30
+     - 9
+     - 0 1 3 3 4 5 6 7 8 9 9 11 12 13 13 15
+     - 1
 
 Encoder outputs read under their node names
 -------------------------------------------
@@ -710,10 +848,10 @@ Edge-capture pair mismatch
 --------------------------
 
 The edge-capture bench (`make capture-mismatch`, benches/capture_mismatch.py) drives two edge captures
-from one 100 ps edge through 50 ohm each, each loading a lead cell as in the array, and takes the
+from one 100 ps edge through 50 ohm each, each loading a line-start cell as in the array, and takes the
 sigma of their output-arrival difference over 64 pairs, with each device's share from mm_ok = 0 on
 the rest. It also checks the function: a 200 ps pulse held, clear dominant, reset with the input still
-high, and an output edge that matches the lead cell's own stage.
+high, and an output edge that matches the line-start cell's own stage.
 
 The first edge capture gave 3.21 ps at tt. The set NAND's 2u/0.13u pull-up gave 2.64 ps of it,
 because it turned on slowly from the receiver's edge; the receiver NMOS gave 1.15 ps, the hold NAND's
@@ -727,7 +865,7 @@ driver.
 - A driver at L = 0.5 um slowed the output edge to 71 ps against 45 ps for a line stage, so L stays at
   0.3 um.
 - Four driver devices at full width gave a 35 ps edge, sharper than a line stage's, so the total width
-  is set for the same 20 to 80% rise as the lead cell's stage into the same load (63.4 against 64.2 ps
+  is set for the same 20 to 80% rise as the line-start cell's stage into the same load (63.4 against 64.2 ps
   at tt). It must be set again whenever the line stage changes.
 - A 0.5u clear-inverter PMOS left clearb still settling at the first edge, so it is 1u.
 
