@@ -1033,3 +1033,75 @@ Every block works at every crossing and every row holds. Two design aims miss th
 the follower's error is -5.4 mV at ss/85 C and 6.0 mV at ff/-40 C against 4 mV (follower_error), and
 the pass device is out of saturation at ss/85 C, 1.08 V (ldo_rejection_target). At ff/85 C the step
 reaches 8 ps near code 3, and code 15 gives only 0.18 ps, so the trim has codes to spare at both ends.
+
+End-point INL with no mismatch
+------------------------------
+
+The sweep bench now prints the end-point INL of its bracketed thresholds (inl_lsb, with T0 = 0 and
+LSB = T16/16), the mean that mismatch adds to. In the clean-clone CI of 11dc2c1 (schematic) it is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - bias code
+     - LSB (ps)
+     - largest end-point INL (LSB)
+     - at threshold
+     - DNL (LSB)
+   * - tt
+     - 8
+     - 8.30
+     - 0.126
+     - 1
+     - 0.126
+   * - slow
+     - 12
+     - 7.80
+     - 0.150
+     - 6
+     - 0.085
+   * - fast
+     - 3
+     - 8.01
+     - 0.119
+     - 1
+     - 0.119
+
+At slow the INL runs 0.085 at T1, 0.15 at T6 and falls to 0.05 at T15, so T1's offset and the droop's
+bow each give about half of it. At tt and fast T1 sits about 0.12 LSB high in the channel, against 0.98
+and 0.95 LSB on the array bench, because the arbiters and the rail's droop within a conversion add to
+what the array bench's launch sees. Two attempts were made: the rail grown to 182 pF (droop within a
+conversion 32 mV at tt against 41 mV, with 2.4 times the lines' charge) and the T1 centring load. A
+gate load near 2.4u/0.25u instead of 2u would take up about 0.7 ps more of T1 (an estimate from the 1u
+and 2u runs), which was not run. The 0.1 LSB aim stays listed as inl_mean.
+
+CI cost with the matched cell
+-----------------------------
+
+The clean-clone CI of 11dc2c1 (`bash .ci/run`, eight cores, empty HOME) passed (SIGNOFF OPEN, 16 of 22
+row items met, faults 1 of 1) in 24.9 minutes of wall time and 179.1 CPU-minutes (user time), against
+28.3 minutes and 178.0 CPU-minutes for c95b751 on the first cell. The cell has 30 devices against 28
+and about twice the gate area, and each conversion bench's CPU (cpu_s), in CPU-minutes, moved little:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - CI at c95b751
+     - CI at 11dc2c1
+   * - channel
+     - 69.8
+     - 66.9 (tt 10.0, slow 11.8, fast 8.4, samples 7.2 to 7.5)
+   * - trim
+     - 5.2
+     - 5.6
+   * - sweep
+     - 43.8
+     - 44.2 (tt 14.6, slow 16.9, fast 12.6)
+   * - supply_step
+     - 53.3
+     - 54.7 (tt 17.9, slow 21.3, fast 15.5)
+
+The wall time meets the 30 minutes that CI aims at; the CPU stays about 29 minutes over the 150
+(ci_budget in signoff/pending).

@@ -33,18 +33,19 @@ it. A status of open means that the covering run does not exist yet or does not 
    * - DR3
      - serious
      - Switching charge droops the rail by 30 to 60 mV.
-     - 200 ns shortest cycle, 50 pF rail capacitor, droop carried by the model.
-     - power bench: 4.4 pC a conversion at tt, above the 1.5 to 3 pC assumed, 43.6 uA at 1 MHz;
-       channel bench: the rail droops 41 mV within a conversion at tt and every code centre still
-       gives its code at tt, slow and fast; the model that carries the bow is not built
+     - 200 ns shortest cycle, 50 pF rail capacitor (now 182 pF for the matched cell), droop carried by
+       the model.
+     - power bench: 9.6 pC a conversion at tt with the matched cell, 49.5 uA at 1 MHz; channel bench:
+       the rail droops 32 mV within a conversion at tt and every code centre still gives its code at
+       tt, slow and fast (CI of 11dc2c1); the model that carries the bow is not built
      - open (model)
    * - DR4
      - serious
      - A high-gain OTA leaves the LDO with about 8 degrees of margin, and a pass device in triode loses rejection.
      - Low-gain single-stage OTA, saturated pass device.
-     - ldo_ac and psrr at three loads and every corner: margin 57 to 88 deg, rejection 24 to 44 dB
-       (schematic, runs at tt, slow, fast, ss/85 C and ff/-40 C); at ss/85 C, 1.08 V and 50 uA the
-       pass device is out of saturation (about 95 mV across it), listed as ldo_rejection_target
+     - ldo_ac and psrr at three loads, every corner and the crossings: margin 60 to 87 deg, rejection
+       30 to 66 dB with the 182 pF rail (schematic); at ss/85 C, 1.08 V and 50 uA the pass device is
+       out of saturation (100 mV across it), listed as ldo_rejection_target
      - margin closed on the schematic; saturation open
    * - DR5
      - serious
@@ -62,22 +63,23 @@ it. A status of open means that the covering run does not exist yet or does not 
      - moderate
      - The pass device drops out at ss, 85 C, 1.08 V.
      - The pass device is sized at that crossing.
-     - ldo_ac and psrr at ss/85 C/1.08 V, outside CI: margin 70 to 88 deg, rejection 24.3 dB at
-       50 uA (target 26); supply_step at the crossing is not built yet
+     - ldo_ac and psrr at ss/85 C/1.08 V, outside CI (make crossings): margin 78.8 deg, rejection
+       33.9 dB at 50 uA (target 26) with the pass device still out of saturation; supply_step was not
+       run at the crossing
      - open
    * - DR8
      - moderate
      - A short stop pulse leaves the edge latch balanced.
      - Stop pulses of at least 200 ps.
-     - channel bench cases at the centre of code 8: 150 ps gives 8 at every corner, 60 ps gives 14 at
-       tt and 16 at slow (8 at fast), listed as stop_pulse_60ps
+     - channel bench cases at the centre of code 8: 150 ps gives 8 at every corner, 60 ps (now a triangle
+       60 ps wide at half level) gives 7, 10 and 7 at tt, slow and fast, listed as stop_pulse_60ps
      - 200 ps rule stands; 60 ps case listed
    * - DR9
      - moderate
      - Skew between the input paths shifts every code unseen.
      - Thresholds against the pin interval, DNL over 16 codes with T0 = 0, equal latch loads.
-     - sweep bench in CI: DNL over 16 codes with T0 = 0 is 0.16 / 0.06 / 0.23 LSB at tt / slow /
-       fast, code 0 the worst at tt (T1 = 9.6 ps against an LSB of 8.28 ps); channel bench intervals
+     - sweep bench in CI: DNL over 16 codes with T0 = 0 is 0.13 / 0.09 / 0.12 LSB at tt / slow /
+       fast, code 0 the worst at every corner (CI of 11dc2c1); channel bench intervals
        at the measured code centres
      - closed on the schematic
    * - DR10
@@ -85,7 +87,7 @@ it. A status of open means that the covering run does not exist yet or does not 
      - CI would overrun 150 CPU-minutes.
      - Benches budgeted by sign-off's counting, faults on short rows.
      - conversion benches' CPU from the CI log, recorded in the design notes: the clean-clone CI of
-       c95b751 took 178.0 CPU-minutes and 28.3 minutes of wall time against 150 and 30 (ci_budget in
+       11dc2c1 took 179.1 CPU-minutes and 24.9 minutes of wall time against 150 and 30 (ci_budget in
        signoff/pending)
      - open
    * - DR11
@@ -122,8 +124,9 @@ it. A status of open means that the covering run does not exist yet or does not 
        arbiter saw 71 ps for a 60 ps interval at the pins, so T1 sat near -11 ps and code 0 vanished.
      - Taps at the stage outputs with equal loads on both lines, dummy cells at each line start and
        end.
-     - make array-corners at code 7 with 60 ps at the pins: cell 1 sees 51.0 / 49.6 / 53.5 ps and T1 is
-       8.97 / 10.41 / 6.53 ps (1.05 / 0.99 / 1.18 LSB) at tt / slow / fast (schematic; T1 is the pin
+     - make array-corners at code 7 with 60 ps at the pins: with the matched cell and the T1 centring
+       load T1 is 0.98 / 1.00 / 0.95 LSB at tt / slow / fast; on the first cell 8.97 / 10.41 / 6.53 ps
+       (1.05 / 0.99 / 1.18 LSB) (schematic; T1 is the pin
        interval less that difference, with the arbiter's offset taken as zero)
      - closed on the schematic
    * - SR3
@@ -165,7 +168,7 @@ it. A status of open means that the covering run does not exist yet or does not 
      - With taps on the inner nodes cell k has seen k-1 steps and half of stage k, so T1 falls near 0 to
        3 ps and codes 0 to 7 read one high at the code centres.
      - Taps after the body-biased transition, at the stage outputs, so that T1 lies near 1 LSB.
-     - make array-corners (as SR2); sweep bench T1 = 9.6 ps (1.16 LSB) at tt; channel bench gives every
+     - make array-corners (as SR2); sweep bench T1 1.13 LSB at tt in CI of 11dc2c1 (inl_mean); channel bench gives every
        code at its centre at tt, slow and fast
      - closed on the schematic
    * - RV3
@@ -225,7 +228,7 @@ it. A status of open means that the covering run does not exist yet or does not 
        since tightened by RB1.
      - function_mismatch in CI (five samples); 30-sample channel run at tt (make channel-samples); the
        model's inl row
-     - function_mismatch met on the schematic (0 to 1 LSB over the five samples); the inl row waits for the model
+     - function_mismatch met on the schematic in CI (0, 1, 0, 1 and 1 LSB) and over 30 samples (no error beyond 1 LSB, make channel-samples); the inl row waits for the model
    * - RB1
      - serious
      - The inl row takes the largest mean plus 3 sigma, and the mean is not zero: the rail's droop within
@@ -236,7 +239,7 @@ it. A status of open means that the covering run does not exist yet or does not 
        an arbiter and 1.3 ps of input offset. End-point INL with no mismatch within 0.1 LSB at every
        corner.
      - cell mismatch run at ss/85 C; sweep bench prints the end-point INL (inl_lsb) at every corner
-     - open: end-point INL with no mismatch 0.15 LSB at slow (inl_mean in signoff/pending), random terms as CR1 to CR4; the inl row waits for the model
+     - open: end-point INL with no mismatch 0.13, 0.15 and 0.12 LSB at tt, slow and fast in CI (inl_mean in signoff/pending), random terms as CR1 to CR4; the inl row waits for the model
    * - RB2
      - serious
      - Splitting a device into N instances averages the fixed L term but raises the fixed W term of each
@@ -253,7 +256,7 @@ it. A status of open means that the covering run does not exist yet or does not 
        into many instances would double a conversion's cost and take CI near an hour.
      - Width and length ahead of instance count. Long runs stay in make targets.
      - device count of the cell; CPU of the clean-clone CI, recorded in the design notes
-     - 30 devices a cell (28 before), no split beyond the pull-ups; the channel bench at tt costs 755 s of CPU against about 590 s; CI cost in the design notes (ci_budget in signoff/pending)
+     - 30 devices a cell (28 before), no split beyond the pull-ups; clean-clone CI of 11dc2c1 in 24.9 minutes and 179.1 CPU-minutes against 28.3 and 178.0 on the first cell (ci_budget in signoff/pending for the CPU)
    * - RB5
      - moderate
      - An arbiter on the line node itself would add about 18 fF to a 25 to 30 fF node, slow the stage

@@ -21,7 +21,7 @@ forward body bias that this gives trims the step at each corner.
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone of commit c95b751 (`make test`, which runs `signoff run
+Figures from `bash .ci/run` on a clean clone of commit 11dc2c1 (`make test`, which runs `signoff run
 signoff/agrvernier.toml`), on the schematics with estimated wire loads. Where a row is judged at
 several loads or codes, or over mismatch samples, the worst of them is given. No layout exists yet, so
 no figure comes from an extracted netlist, and the rows that the specification holds on the extracted
@@ -30,37 +30,40 @@ their reason.
 
 | row | limit | tt | slow | fast | source | bench |
 |---|---|---|---|---|---|---|
-| step | 6.5 to 9.5 ps after trim | 8.28 ps | 8.20 ps | 7.95 ps | schematic (array not drawn) | trim |
-| dnl | at most 0.6 LSB | 0.16 LSB | 0.06 LSB | 0.23 LSB | schematic (array not drawn) | sweep |
+| step | 6.5 to 9.5 ps after trim | 8.28 ps | 7.79 ps | 8.01 ps | schematic (array not drawn) | trim |
+| dnl | at most 0.6 LSB | 0.13 LSB | 0.09 LSB | 0.12 LSB | schematic (array not drawn) | sweep |
 | inl | at most 1 LSB at 3 sigma | pending | pending | pending | model (not built) | |
-| code_error | at most 0.5 LSB | 0.02 LSB | 0.13 LSB | 0.09 LSB | schematic | supply_step |
-| code_error_direct (stretch) | recorded | 1.14 LSB | 3.55 LSB | 2.40 LSB | schematic | supply_step |
-| psrr | at least 20 dB at 10 MHz | 32.7 dB | 27.3 dB | 34.2 dB | schematic | psrr |
-| ldo_pm | at least 45 deg | 63.0 deg | 62.5 deg | 65.6 deg | schematic | ldo_ac |
-| supply_current | at most 80 uA | 43.6 uA | | | schematic | power |
+| code_error | at most 0.5 LSB | 0.02 LSB | 0.11 LSB | 0.09 LSB | schematic | supply_step |
+| code_error_direct (stretch) | recorded | 0.98 LSB | 3.67 LSB | 2.41 LSB | schematic | supply_step |
+| psrr | at least 20 dB at 10 MHz | 43.2 dB | 34.0 dB | 47.4 dB | schematic | psrr |
+| ldo_pm | at least 45 deg | 69.9 deg | 68.5 deg | 72.1 deg | schematic | ldo_ac |
+| supply_current | at most 80 uA | 49.5 uA | | | schematic | power |
 | noise (stretch) | at most 0.5 LSB rms | pending | pending | pending | model (not built) | |
 | function_tt | no wrong code at tt | 0 | | | schematic | channel |
 | function | no wrong code | 0 | 0 | 0 | schematic | channel |
-| function_mismatch | at most 1 LSB over 5 samples | 2 LSB (unmet, pending) | | | schematic | channel |
-| fbb_low | at least 50 mV | 67.0 mV | 72.0 mV | 62.4 mV | schematic | bias |
-| fbb_high | at most 350 mV | 322.5 mV | 324.6 mV | 320.4 mV | schematic | bias |
-| nominal_code | 7 or 8 | 7 | | | schematic | trim |
-| well_buffer_pm | at least 45 deg | 89.4 deg | 88.2 deg | 89.8 deg | schematic | bias_ac |
-| startup | at most 10 us | 2.39 us | 2.66 us | 2.13 us | schematic | startup |
-| rail | 0.97 to 1.03 V | 1.004 V | 0.999 V | 1.009 V | schematic | startup |
-| startup_fbb | at most 350 mV | 322.5 mV | 324.6 mV | 320.5 mV | schematic | startup |
+| function_mismatch | at most 1 LSB over 5 samples | 1 LSB (samples 0, 1, 0, 1, 1) | | | schematic | channel |
+| fbb_low | at least 50 mV | 66.8 mV | 71.3 mV | 62.4 mV | schematic | bias |
+| fbb_high | at most 350 mV | 321.4 mV | 322.2 mV | 320.3 mV | schematic | bias |
+| nominal_code | 7 or 8 | 8 | | | schematic | trim |
+| well_buffer_pm | at least 45 deg | 89.3 deg | 88.0 deg | 89.7 deg | schematic | bias_ac |
+| startup | at most 10 us | 2.41 us | 2.67 us | 2.13 us | schematic | startup |
+| rail | 0.97 to 1.03 V | 1.001 V | 0.992 V | 1.006 V | schematic | startup |
+| startup_fbb | at most 350 mV | 321.4 mV | 322.2 mV | 319.0 mV | schematic | startup |
 | model_agreement | at most 0.5 LSB | pending | pending | pending | model (not built) | |
 | logic_bench, logic_reset, logic_route, logic_slack | none failing, no negative slack | pending | | | RTL and flow (not built) | |
 
-The trim search sets the bias code to 7 at tt, 9 at slow and 3 at fast. The channel bench also gives the
-rail droop within a conversion (41 mV at tt) and runs one full-scale conversion at the shortest timing
-at each corner, which gives code 15. A stop pulse of 60 ps, narrower than the 200 ps the pins ask for,
-gives a wrong code at tt and slow (listed). The power bench gives 4.4 pC from the rail per conversion at
-tt. The startup bench gives the idle current from vdd (37.9, 30.0 and 48.3 uA at tt, slow and fast,
-with ibias apart) and shows the well never below 0 V. The step on a short chain of cells reaches
-8 +/- 0.5 ps at every corner and crossing (`make cell-chain`), and the array bench puts T1 at 1.05,
-0.99 and 1.18 LSB at tt, slow and fast (`make array-corners`). Both are schematic runs recorded in
-doc/design_notes.rst and doc/design_review.rst.
+The trim search sets the bias code to 8 at tt, 12 at slow and 3 at fast. The channel bench also gives
+the rail droop within a conversion (32, 27 and 38 mV at tt, slow and fast) and runs one full-scale
+conversion at the shortest timing at each corner, which gives code 15. A stop pulse of 60 ps, narrower
+than the 200 ps the pins ask for, gives code 7, 10 and 7 at the centre of code 8 at tt, slow and fast
+(listed). The sweep gives an end-point INL with no mismatch of 0.13, 0.15 and 0.12 LSB (listed as
+inl_mean). The power bench gives 9.6 pC from the rail per conversion at tt. The startup bench gives
+the idle current from vdd (38.7, 30.5 and 58.2 uA at tt, slow and fast, with ibias apart) and shows the
+well never below 0 V. Over 30 fixed-seed mismatch samples at tt (`make channel-samples`) no code centre
+is off by more than 1 LSB. The step on a short chain of cells reaches 8 +/- 0.5 ps at every corner and
+crossing (`make cell-chain`, `make crossings`), and the array bench puts T1 at 0.98, 1.00 and 0.95 LSB
+at tt, slow and fast (`make array-corners`). These are schematic runs recorded in doc/design_notes.rst
+and doc/design_review.rst, with the cell's, the edge captures' and the rail's mismatch runs.
 
 ## Pins
 
@@ -83,8 +86,8 @@ reset, both lines are low and every arbiter rests with both outputs high. The no
 with start and stop low, and the first rising edge on each input sets its latch, which holds its line
 high for the rest of the conversion. therm is read from 5 ns after stop until clear rises again.
 
-A conversion draws about 4.4 pC from the rail at tt (power bench). About half of it is drawn while
-the lines run, which droops the rail by about 41 mV within the conversion (channel bench), and the rest
+A conversion draws about 9.6 pC from the rail at tt (power bench). About 6 pC of it is drawn while
+the lines run, which droops the rail by about 32 mV within the conversion (channel bench), and the rest
 when clear rises. The reset's share must settle before the next start, so the timing has two minimums:
 
 | rule | minimum |
@@ -93,9 +96,9 @@ when clear rises. The reset's share must settle before the next start, so the ti
 | clear rising to the next start or stop | 100 ns |
 | one conversion to the next | 200 ns |
 
-A 3 pC draw leaves the rail about 40 mV low 5 ns later and within 0.07% of its value 100 ns later at
-tt, slow and fast (reset_droop bench on the LDO schematic), which is why start may not follow clear more
-closely. The channel, sweep and supply_step benches each run one full-scale conversion at these
+A 3 pC draw leaves the rail 12 to 15 mV low 5 ns later and within 0.36% of its value 100 ns later at
+tt, slow and fast (reset_droop bench on the LDO schematic, 0.54% at ss/85 C and 1.08 V), which is why
+start may not follow clear more closely. The channel, sweep and supply_step benches each run one full-scale conversion at these
 minimums, one cycle after a full-scale conversion, at every corner.
 
 The forward body bias is 65 mV + 17.33 mV x code below the rail. Code 7 or 8 is nominal at tt, and the
