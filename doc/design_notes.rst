@@ -1073,8 +1073,11 @@ bow each give about half of it. At tt and fast T1 sits about 0.12 LSB high in th
 and 0.95 LSB on the array bench, because the arbiters and the rail's droop within a conversion add to
 what the array bench's launch sees. Two attempts were made: the rail grown to 182 pF (droop within a
 conversion 32 mV at tt against 41 mV, with 2.4 times the lines' charge) and the T1 centring load. A
-gate load near 2.4u/0.25u instead of 2u would take up about 0.7 ps more of T1 (an estimate from the 1u
-and 2u runs), which was not run. The 0.1 LSB aim stays listed as inl_mean.
+third attempt, a 2.4u/0.25u load in place of 2u, was run on the sweep bench in a scratch copy at tt
+and slow (`signoff sim signoff/agrvernier.toml sweep --corner tt` and `--corner slow`, schematic):
+the end-point INL fell to 0.053 LSB at tt (DNL 0.047) and 0.086 LSB at slow (DNL 0.042), both at
+threshold 6, with T1 at 8.64 and 7.68 ps. It was not run at fast, nor through the channel's mismatch
+samples, so it is not adopted yet, and the 0.1 LSB aim stays listed as inl_mean.
 
 CI cost with the matched cell
 -----------------------------
