@@ -871,6 +871,9 @@ driver.
 
 The pair now gives 0.43 ps at tt and 0.53 ps at ss/85 C (`signoff sim signoff/agrvernier.toml
 capture_mismatch --corner tt` and `--corner slow --at temp=85`, schematic), with 15 devices as before.
+The ss/85 C run used an earlier reset check, which read the output 1.9 ns after clear rose, found it
+still falling (0.46 V) and made the bench exit 1; its sigma was printed, but the bench was not run again
+there after the check moved to 4 ns. The function deck alone gives a 2.74 ns reset at ss/85 C.
 A sigma from 64 pairs carries about 9%, and another device order gave 0.48 to 0.53 ps. The capture
 alone now holds a 60 ps pulse at tt, slow, ss/85 C, fast and ff/-40 C. Its output takes 1.7 to 2.7 ns
 to clear after clear rises with the input still high, well inside the 20 ns clear pulse.
