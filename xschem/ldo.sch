@@ -258,5 +258,5 @@ C {sg13g2_pr/cap_cmim.sym} 2440 460 2 0 {name=C27 model=cap_cmim w=68e-6 l=68e-6
 T {C10 to C27 as C1 to C8: 26 plates, 120,000 um2, hold 163 pF at the
 low cap corner (182 pF at typical), 3.25 times the first 8, for twice
 the lines' charge. Thin-oxide MOS under the plates would take a
-tenth of the area, but three of the four sets tried stalled the
-startup or power bench (timestep too small), so plates are used} 1060 580 0 0 0.2 0.2 {}
+tenth of the area, but each of the four sets tried stalled the
+startup or power bench at some point (timestep too small), so plates are used} 1060 580 0 0 0.2 0.2 {}
