@@ -611,14 +611,15 @@ the tap paths 171 to 192 ps, against the 40 to 50 ps a stage of the plan, so the
 gives two to four times the time. The fix is a cell whose stages and taps are both shorter and larger,
 at more current; it moves every figure of the channel and is the next attempt.
 
-*Third attempt: the matched cell.* With the cell, edge capture and T1 centring of the sections above,
-the channel bench at tt gives a largest code error of 0, 1, 0, 1 and 1 LSB over its five samples
-(function_mismatch met, schematic). `make channel-samples` (`signoff sim signoff/agrvernier.toml
-channel --corner tt --samples 30 -j 6`, schematic, about 4 CPU-hours) ran the same bench over 30
-fixed seeds, whose first five are those of CI. No sample gives an error beyond 1 LSB. Twelve give every
-code at its centre, and eighteen miss by 1 LSB at one or more centres. Sample 16 reads one low at ten
-centres, the mark of an input offset that moves every threshold together. The codes at the 16 centres,
-the bias code from each sample's own trim and the largest error of every sample:
+*Third attempt: the matched cell.* With the cell, edge capture and T1 centring of the sections above
+(the 2.4u centring load), the channel bench at tt gives a largest code error of 0, 1, 0, 1 and 1 LSB
+over its five samples (function_mismatch met, schematic). `make channel-samples` (`signoff sim
+signoff/agrvernier.toml channel --corner tt --samples 30 -j 6`, schematic, about 4.7 CPU-hours) ran the
+same bench over 30 fixed seeds, whose first five are those of CI. No sample gives an error beyond 1 LSB.
+Sixteen give every code at its centre, and fourteen miss by 1 LSB at one or more centres. Sample 16
+reads one low at nine centres, the mark of an input offset that moves every threshold together. With
+the 2u centring load the same run gave twelve and eighteen. The codes at the 16 centres, the bias code
+from each sample's own trim and the largest error of every sample:
 
 .. list-table::
    :header-rows: 1
@@ -649,8 +650,8 @@ the bias code from each sample's own trim and the largest error of every sample:
      - 1
    * - 6
      - 8
-     - 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-     - 0
+     - 0 1 2 3 4 5 6 7 8 10 10 11 12 13 14 15
+     - 1
    * - 7
      - 9
      - 0 1 2 3 4 5 6 6 7 9 9 11 12 13 14 15
@@ -661,11 +662,11 @@ the bias code from each sample's own trim and the largest error of every sample:
      - 0
    * - 9
      - 8
-     - 0 1 2 3 4 5 6 7 8 8 10 11 12 13 14 15
-     - 1
+     - 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+     - 0
    * - 10
      - 9
-     - 0 1 2 2 4 5 6 7 8 8 10 11 12 13 14 15
+     - 0 1 2 3 4 5 6 7 8 8 10 11 12 13 14 15
      - 1
    * - 11
      - 8
@@ -684,28 +685,28 @@ the bias code from each sample's own trim and the largest error of every sample:
      - 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
      - 0
    * - 15
-     - 8
-     - 0 1 2 3 4 5 5 7 8 9 10 11 12 13 14 15
-     - 1
+     - 7
+     - 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+     - 0
    * - 16
      - 8
-     - 0 1 1 2 4 4 5 6 7 8 9 10 12 12 14 15
+     - 0 1 1 2 4 4 5 6 7 8 10 10 12 12 14 15
      - 1
    * - 17
-     - 9
-     - 0 1 1 3 4 5 6 7 8 9 10 11 12 13 14 15
-     - 1
+     - 8
+     - 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+     - 0
    * - 18
      - 8
      - 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
      - 0
    * - 19
      - 8
-     - 0 1 2 3 3 4 5 6 8 9 10 11 12 13 14 15
+     - 0 1 2 3 3 4 5 7 8 9 10 11 12 13 14 15
      - 1
    * - 20
      - 8
-     - 0 0 2 3 3 5 5 7 8 9 9 11 12 13 14 15
+     - 0 0 2 3 3 5 6 7 8 9 9 11 12 13 14 15
      - 1
    * - 21
      - 8
@@ -716,13 +717,13 @@ the bias code from each sample's own trim and the largest error of every sample:
      - 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
      - 0
    * - 23
-     - 9
-     - 0 1 2 3 4 5 6 7 8 9 9 11 12 13 14 15
-     - 1
+     - 8
+     - 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+     - 0
    * - 24
      - 8
-     - 0 0 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-     - 1
+     - 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+     - 0
    * - 25
      - 9
      - 0 1 2 3 4 5 6 7 8 10 10 11 12 13 14 15
@@ -883,11 +884,14 @@ T1 centring
 
 With the new cell and edge capture, T1 came out 3.4 ps above one step at tt (12.50 ps against a step
 of 9.11 ps at code 7, 1.37 LSB), 3.9 ps at slow and 2.9 ps at fast, about 4% of a stage at each. An
-NMOS gate of 2u/0.25u on the stop line ahead of cell 1 (xskew in spice/vernier_array.spice) slows that
-line by as much and tracks the corner, because it loads a line stage. On the array bench T1 is then
-0.98, 1.00 and 0.95 LSB at tt, slow and fast (1u gave 10.69 ps at tt, 2u 8.91 ps). Weakening the
-stop tap's second inverter to do the same pushed T1 the wrong way, because the tap buffer couples
-back onto the line.
+NMOS gate on the stop line ahead of cell 1 (xskew in spice/vernier_array.spice) slows that line by as
+much and tracks the corner, because it loads a line stage. At 2u/0.25u the array bench put T1 at 0.98,
+1.00 and 0.95 LSB at tt, slow and fast (1u gave 10.69 ps at tt, 2u 8.91 ps), but in the channel T1 sat
+about 0.1 LSB higher, so the load is now 2.4u/0.25u (End-point INL below). The array bench
+(`make array-corners`, schematic, code 7 at every corner) then gives T1 of 8.20, 11.51 and 4.51 ps
+against steps of 9.12, 12.32 and 5.41 ps (0.90, 0.93 and 0.83 LSB), and the channel bench at tt gives
+8.45 ps against 8.25 ps (1.02 LSB). Weakening the stop tap's second inverter to do the same pushed
+T1 the wrong way, because the tap buffer couples back onto the line.
 
 Array operating point with the larger cell
 ------------------------------------------
@@ -1040,8 +1044,22 @@ reaches 8 ps near code 3, and code 15 gives only 0.18 ps, so the trim has codes 
 End-point INL with no mismatch
 ------------------------------
 
-The sweep bench now prints the end-point INL of its bracketed thresholds (inl_lsb, with T0 = 0 and
-LSB = T16/16), the mean that mismatch adds to. In the clean-clone CI of 11dc2c1 (schematic) it is:
+The sweep bench prints the end-point INL of its bracketed thresholds (inl_lsb, with T0 = 0 and
+LSB = T16/16), the mean that mismatch adds to. The 0.1 LSB that the mismatch budget holds at every
+corner took three attempts. With the 2u T1 centring load, the clean-clone CI of 11dc2c1 (schematic)
+gave 0.126, 0.150 and 0.119 LSB at tt, slow and fast. At slow the INL ran 0.085 at T1, 0.15 at T6 and
+fell to 0.05 at T15, so T1's offset and the droop's bow each gave about half of it. At tt and fast T1
+sat about 0.12 LSB high in the channel, against 0.98 and 0.95 LSB on the array bench, because the
+arbiters and the rail's droop within a conversion add to what the array bench's launch sees.
+
+- First attempt: the rail grown to 182 pF. The droop within a conversion fell to 32 mV at tt from 41 mV,
+  with 2.4 times the lines' charge, and the bow with it, but not below 0.1 LSB.
+- Second attempt: the T1 centring load (2u/0.25u), which took T1 from 1.37 LSB to the figures above.
+- Third attempt, adopted: a 2.4u/0.25u centring load, which moves T1 down by about 0.1 LSB at every
+  corner and leaves the bow as it was.
+
+With the 2.4u load the sweep gives (`signoff sim signoff/agrvernier.toml sweep --corner C` at tt, slow and
+fast, schematic):
 
 .. list-table::
    :header-rows: 1
@@ -1049,38 +1067,34 @@ LSB = T16/16), the mean that mismatch adds to. In the clean-clone CI of 11dc2c1 
    * - corner
      - bias code
      - LSB (ps)
+     - T1 (ps)
      - largest end-point INL (LSB)
      - at threshold
      - DNL (LSB)
    * - tt
      - 8
-     - 8.30
-     - 0.126
-     - 1
-     - 0.126
+     - 8.26
+     - 8.64
+     - 0.053
+     - 6
+     - 0.047
    * - slow
      - 12
-     - 7.80
-     - 0.150
+     - 7.76
+     - 7.68
+     - 0.086
      - 6
-     - 0.085
+     - 0.042
    * - fast
      - 3
-     - 8.01
-     - 0.119
-     - 1
-     - 0.119
+     - 7.97
+     - 8.33
+     - 0.057
+     - 7
+     - 0.045
 
-At slow the INL runs 0.085 at T1, 0.15 at T6 and falls to 0.05 at T15, so T1's offset and the droop's
-bow each give about half of it. At tt and fast T1 sits about 0.12 LSB high in the channel, against 0.98
-and 0.95 LSB on the array bench, because the arbiters and the rail's droop within a conversion add to
-what the array bench's launch sees. Two attempts were made: the rail grown to 182 pF (droop within a
-conversion 32 mV at tt against 41 mV, with 2.4 times the lines' charge) and the T1 centring load. A
-third attempt, a 2.4u/0.25u load in place of 2u, was run on the sweep bench in a scratch copy at tt
-and slow (`signoff sim signoff/agrvernier.toml sweep --corner tt` and `--corner slow`, schematic):
-the end-point INL fell to 0.053 LSB at tt (DNL 0.047) and 0.086 LSB at slow (DNL 0.042), both at
-threshold 6, with T1 at 8.64 and 7.68 ps. It was not run at fast, nor through the channel's mismatch
-samples, so it is not adopted yet, and the 0.1 LSB aim stays listed as inl_mean.
+Every corner is now within 0.1 LSB. What is left at slow is mostly the droop's bow, which peaks near
+threshold 6.
 
 CI cost with the matched cell
 -----------------------------

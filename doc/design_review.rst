@@ -239,7 +239,7 @@ it. A status of open means that the covering run does not exist yet or does not 
        an arbiter and 1.3 ps of input offset. End-point INL with no mismatch within 0.1 LSB at every
        corner.
      - cell mismatch run at ss/85 C; sweep bench prints the end-point INL (inl_lsb) at every corner
-     - open: end-point INL with no mismatch 0.13, 0.15 and 0.12 LSB at tt, slow and fast in CI, 0.05 and 0.09 LSB at tt and slow with a 2.4u T1 load not yet adopted (inl_mean in signoff/pending), random terms as CR1 to CR4; the inl row waits for the model
+     - end-point INL with no mismatch met after three attempts: 0.053, 0.086 and 0.057 LSB at tt, slow and fast with the 2.4u T1 load (sweep bench, schematic); random terms as CR1 to CR4 (cell_mismatch in signoff/pending); the inl row waits for the model
    * - RB2
      - serious
      - Splitting a device into N instances averages the fixed L term but raises the fixed W term of each

@@ -56,13 +56,13 @@ The trim search sets the bias code to 8 at tt, 12 at slow and 3 at fast. The cha
 the rail droop within a conversion (32, 27 and 38 mV at tt, slow and fast) and runs one full-scale
 conversion at the shortest timing at each corner, which gives code 15. A stop pulse of 60 ps, narrower
 than the 200 ps the pins ask for, gives code 7, 10 and 7 at the centre of code 8 at tt, slow and fast
-(listed). The sweep gives an end-point INL with no mismatch of 0.13, 0.15 and 0.12 LSB (listed as
-inl_mean). The power bench gives 9.6 pC from the rail per conversion at tt. The startup bench gives
+(listed). The sweep gives an end-point INL with no mismatch of 0.05, 0.09 and 0.06 LSB (sweep bench
+at each corner with the 2.4u T1 centring load, schematic), within the 0.1 LSB of the mismatch budget. The power bench gives 9.6 pC from the rail per conversion at tt. The startup bench gives
 the idle current from vdd (38.7, 30.5 and 58.2 uA at tt, slow and fast, with ibias apart) and shows the
 well never below 0 V. Over 30 fixed-seed mismatch samples at tt (`make channel-samples`) no code centre
 is off by more than 1 LSB. The step on a short chain of cells reaches 8 +/- 0.5 ps at every corner and
-crossing (`make cell-chain`, `make crossings`), and the array bench puts T1 at 0.98, 1.00 and 0.95 LSB
-at tt, slow and fast (`make array-corners`). These are schematic runs recorded in doc/design_notes.rst
+crossing (`make cell-chain`, `make crossings`), and the array bench puts T1 at 0.90, 0.93 and 0.83 LSB
+at tt, slow and fast at code 7 (`make array-corners`). These are schematic runs recorded in doc/design_notes.rst
 and doc/design_review.rst, with the cell's, the edge captures' and the rail's mismatch runs.
 
 ## Pins
