@@ -3,14 +3,15 @@ CONFIG := signoff/agrvernier.toml
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xschem/*.sch))
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # Crossings of the trim budget: corner and extra settings for signoff sim
 CHAIN_POINTS := "tt" "slow" "slow --at temp=85" "fast --at temp=-40" "fast"
 
-.PHONY: all netlists rtl test signoff codes cell-chain array-corners cell-mismatch capture-mismatch \
+.PHONY: all netlists rtl layout devices layout-picture test signoff codes cell-chain array-corners cell-mismatch capture-mismatch \
 	rail-mismatch channel-samples crossings clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -27,13 +28,34 @@ build/xschem/%.spice: xschem/%.sch
 	@dangling=$$(grep -o -E '\bnet[0-9]+\b' $@ | sort | uniq -u); [ -z "$$dangling" ] || \
 		{ echo "$@: $$dangling reach one pin only, a wire is missing"; rm -f $@; exit 1; }
 
+# LVS compares the drawn cell without the schematic's estimated wire loads, which extraction replaces.
+build/lvs/vernier_cell.spice: build/xschem/vernier_cell.spice
+	@mkdir -p build/lvs
+	grep -v -i ' cparasitic ' $< > $@
+
 rtl: build/rtl/vernier_encoder.vvp
 
 build/rtl/vernier_encoder.vvp: rtl/vernier_encoder.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-test: netlists rtl
+layout: build/layout/vernier_array.gds
+
+build/layout/vernier_array.gds: layout/vernier_array.tcl
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
+	@grep -q '^vernier_array: ' build/layout.log || { cat build/layout.log; exit 1; }
+
+# every schematic device drawn as a device of its own, with the schematic's size
+devices: netlists layout build/lvs/vernier_cell.spice
+	signoff extract signoff/vernier_array.toml vernier_array
+	python3 -m agrvernier.devices spice/vernier_array.spice --include build/xschem/vernier_cell.spice \
+		--cell vernier_array build/extracted/vernier_array.spice
+
+layout-picture: layout
+	$(PYTHON_EXE) doc/plot_layout.py
+
+test: netlists rtl layout build/lvs/vernier_cell.spice devices
 	python3 -m pytest -q tests
 	@for config in $(CONFIGS); do signoff run $$config | tee build/signoff.log; \
 		tail -n 1 build/signoff.log | grep -q -E '^SIGNOFF (PASS|OPEN)' || exit 1; done

@@ -102,6 +102,8 @@ echo "t1_ps = $&t1"
 echo "d16_ps = $&d16"
 echo "t16_ps = $&t16"
 echo "step_ps = $&step"
+let t1_lsb = t1/step
+echo "t1_lsb = $&t1_lsb"
 
 * CHARGE
 * drawn from the rail through the conversion, both edge captures included

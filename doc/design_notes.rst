@@ -1125,3 +1125,83 @@ and about twice the gate area, and each conversion bench's CPU (cpu_s), in CPU-m
 
 The wall time meets the 30 minutes that CI aims at; the CPU stays about 29 minutes over the 150
 (ci_budget in signoff/pending).
+
+Array layout, first cut
+-----------------------
+
+layout/vernier_array.tcl (`make layout`, Magic in batch) draws the cell once from the kit's device
+generators and places xlead1, a 2 um crossing where the two lines swap tracks, xlead2, the skew load,
+cells 1 to 16 and xend in one row. Each cell is one column per transistor at a 1.2 um pitch: NMOS
+below, vddl PMOS above, and the slow stage's PMOS in an nwell strip that runs the whole row between
+them. Along the row the columns go fast stage, slow stage, fast tap, arbiter half B, then the mirror
+image of the tap and arbiter for the slow side, so the two lines alternate. Every schematic device is
+its own ng=1 device with no shared diffusion. `make devices` compares the extracted netlist with the
+schematic model by model (agrvernier/devices.py): 267 NMOS and 304 PMOS on both sides, with equal
+sizes. `signoff run signoff/vernier_array.toml` passes DRC (the kit's KLayout deck), LVS and extraction
+on both cells. The cell is 19.7 x 33.0 um and the array 372 x 33 um (12,279 um2 as signoff counts it)
+against about 2,500 um2 in the plan. With ng=1 and no shared diffusion the active area alone is about
+2,200 um2, and the tall single-finger devices set the height.
+
+Failures met on the way, with their fixes:
+
+- `save build/layout/vernier_cell` renamed the cell after its path, so the array found no cell. The
+  script now moves into build/layout and saves by name.
+- `getcell` places a child's bounding box, not its origin, at the box, so the PMOS well overhang moved
+  every cell 0.115 um. The array failed LVS and DRC (Act.b, M1.b, M3.b at the joins) while the cell
+  passed. Cells are now placed with `getcell vernier_cell child 0 0 parent x 0`.
+- A 0.13 um notch between a via1 pad and a via2 pad on a gate line (M2.b in Magic's rules). The tracks
+  moved up 0.1 um.
+- An n-tap that reached the cell edge left no well around it at a row end (NW.e). Taps stop 0.3 um short.
+- The nwell strip and the vddl well 0.65 um apart pass Magic's NW.b, but the KLayout deck asks for 1.8 um
+  between n-wells on different nets and grows a buried layer under any well wider than 3 um (NW.b1,
+  NBL.c, NBL.d). The wells are 1.8 um apart, which made the cell 1.2 um taller.
+- After the tracks were reordered, one drain line started above its device's via, which left an
+  isolated pad (M2.d) and sout open in LVS. The line starts at the via again.
+- The arbiter's nb and na first extracted at 13.36 and 12.72 fF. Mirroring the track order and running
+  the drain lines of columns 9 and 12 their full length gave 13.91 and 13.89 fF.
+
+The extraction (capacitance only) shows what the first cut costs. In cell 8 the fast line node f8
+carries 18.5 fF of wiring (3.9 fF to vddl, 2.7 fF to the stage's own inner node fm, 2.1 fF straight to
+the slow line s8, 1.3 fF to each neighbouring f node), s8 16.4 fF, fm 10.1 fF, sm 9.2 fF, nb and na 13.9
+fF, and 1.9 fF couples cell 7's start_buffer to cell 8's fm. The schematic estimated 2 fF per line node
+and 1 fF per arbiter node. The long metal-2 lines that cross the channel holding the nwell strip, every
+gate line beside its own drain line, and the two line tracks side by side across every cell make most of
+it. The step is the difference of two stage delays, so it grows with the load. On the array bench at code
+7 (`signoff run signoff/vernier_array.toml --only spec`, extracted array):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - T1 schematic (ps)
+     - step schematic (ps)
+     - T1 extracted (ps)
+     - step extracted (ps)
+     - T1 extracted (LSB)
+   * - tt
+     - 8.20
+     - 9.12
+     - 23.69
+     - 14.00
+     - 1.69
+   * - slow
+     - 11.51
+     - 12.32
+     - 27.52
+     - 17.76
+     - 1.55
+   * - fast
+     - 4.51
+     - 5.41
+     - 18.94
+     - 10.11
+     - 1.87
+
+The t1 row of signoff/vernier_array.toml (0.7 to 1.3 LSB) is missed at every corner, and the channel's
+benches stay on the schematic array until a drawn array gives a step that the trim can bring to 8 ps.
+The next cut moves the nwell strip out of the channel, shields the two line tracks from each other and
+shortens every line.
+
+The layout fault (tests/faults/slow_pmos_in_rail_well.patch) draws one of the slow stage's two
+body-biased pull-ups of every cell in the vddl well, and LVS catches it (faults in
+`signoff run signoff/vernier_array.toml`).

@@ -250,6 +250,16 @@ it. A status of open means that the covering run does not exist yet or does not 
      - cell mismatch run; power bench (charge per conversion); channel bench (droop); sweep bench
        (end-point INL)
      - rail grown to 182 pF for 6.1 pC a conversion on the array bench (2.5 pC before); droop within a conversion 32 mV at tt (41 mV before)
+   * - RB3
+     - serious
+     - LVS merges parallel devices before it compares, so it cannot tell whether each schematic
+       instance was drawn as its own device, while the extracted netlist decides how many mismatch
+       draws the simulation makes.
+     - Each schematic instance is drawn as its own device with no shared diffusion, and the extracted
+       netlist is checked to hold the same device count and sizes for each model as the schematic.
+     - make devices (agrvernier/devices.py, run by make test) on the extracted array
+     - drawn array: 267 NMOS and 304 PMOS extracted, equal in count and size to the schematic; the
+       channel's benches still simulate the schematic array and the model is not built
    * - RB4
      - moderate
      - Most of a conversion's CPU evaluates the array's transistors, so splitting every line device

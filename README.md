@@ -23,8 +23,10 @@ forward body bias that this gives trims the step at each corner.
 
 Figures from `bash .ci/run` on a clean clone of commit 11dc2c1 (`make test`, which runs `signoff run
 signoff/agrvernier.toml`), on the schematics with estimated wire loads. Where a row is judged at
-several loads or codes, or over mismatch samples, the worst of them is given. No layout exists yet, so
-no figure comes from an extracted netlist, and the rows that the specification holds on the extracted
+several loads or codes, or over mismatch samples, the worst of them is given. The array is drawn and
+passes DRC, LVS and extraction, but its first cut carries too much wiring for the trim (T1 of 1.55 to
+1.87 LSB and a step of 10.1 to 17.8 ps at code 7 on the extracted array, listed), so the channel's
+benches still simulate the schematic array, and the rows that the specification holds on the extracted
 array (step, dnl) are met on the schematic only. Rows without a bench stand in signoff/pending with
 their reason.
 
@@ -107,8 +109,10 @@ code for each corner comes from the project's trim search.
 ## Tools
 
 The project needs the sign-off command `signoff`, ngspice 45 with d_cosim and Icarus Verilog, xschem,
-and the IHP SG13G2 PDK under $PDK_ROOT. `signoff run signoff/agrvernier.toml` runs every bench at the
-typical, slow and fast corners and holds each figure to its limit. Only a last line of SIGNOFF PASS means
+Magic, KLayout's Python module (for the layout picture) and the IHP SG13G2 PDK under $PDK_ROOT.
+`signoff run signoff/agrvernier.toml` runs every bench at the typical, slow and fast corners and holds
+each figure to its limit. `signoff run signoff/vernier_array.toml` checks the drawn array (DRC, LVS,
+extraction) and holds its T1 on the array bench, extracted, at the same corners. Only a last line of SIGNOFF PASS means
 signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every
 row and part not yet built or not yet met, with its reason.
 
@@ -132,6 +136,9 @@ Design runs outside CI:
 | command | what it runs |
 |---|---|
 | `make codes` | the channel bench at tt without mismatch samples |
+| `make layout` | the array's layout in build/layout/ (Magic, layout/vernier_array.tcl) |
+| `make devices` | extraction, then the extracted array's device count and sizes against the schematic (also run by `make test`) |
+| `make layout-picture` | doc/vernier_array_layout.png from the GDS (doc/plot_layout.py) |
 | `make cell-chain` | step at codes 0, 7 and 15 on a short chain of cells, at tt and the four crossings of ss and ff with -40 and 85 C |
 | `make array-corners` | T1 and the arrival difference at cell 1's arbiter for a 60 ps interval at the pins, at each corner |
 | `make cell-mismatch` | stage-pair, tap-path and arbiter sigma with each device group's share, at tt and ss/85 C (16 fixed seeds) |
@@ -148,6 +155,7 @@ Design runs outside CI:
 | xschem/ | leaf schematics |
 | spice/ | the SPICE levels above the leaves |
 | benches/ | ngspice benches, one per row group, and the design runs; benches/include/ holds the parts that several benches share |
+| layout/ | the Magic script that draws the array |
 | rtl/ | vernier_encoder |
 | agrvernier/ | deck builder, trim search and measurements for the conversion benches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
