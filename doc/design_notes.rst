@@ -1130,7 +1130,7 @@ Array layout, first cut
 -----------------------
 
 layout/vernier_array.tcl (`make layout`, Magic in batch) draws the cell once from the kit's device
-generators and places xlead1, a 2 um crossing where the two lines swap tracks, xlead2, the skew load,
+generators and places, in both cuts, xlead1, a 2 um crossing where the two lines swap tracks, xlead2, the skew load,
 cells 1 to 16 and xend in one row. Each cell is one column per transistor at a 1.2 um pitch: NMOS
 below, vddl PMOS above, and the slow stage's PMOS in an nwell strip that runs the whole row between
 them. Along the row the columns go fast stage, slow stage, fast tap, arbiter half B, then the mirror
@@ -1197,10 +1197,113 @@ it. The step is the difference of two stage delays, so it grows with the load. O
      - 10.11
      - 1.87
 
-The t1 row of signoff/vernier_array.toml (0.7 to 1.3 LSB) is missed at every corner, and the channel's
-benches stay on the schematic array until a drawn array gives a step that the trim can bring to 8 ps.
-The next cut moves the nwell strip out of the channel, shields the two line tracks from each other and
-shortens every line.
+The first cut missed the t1 row of signoff/vernier_array.toml (0.7 to 1.3 LSB) at every corner.
+
+Array layout, second cut
+------------------------
+
+The second cut keeps every device and rule of the first and rearranges the rows. From the bottom: the
+nwell strip with the slow stage's PMOS facing up, the lower channel with the vss rail, the NMOS row, the
+upper channel and the vddl PMOS row facing down. The slow line is wired only in the lower channel and
+the fast line only in the upper one, about 11.5 um apart, both on metal 5, so the two lines no longer
+run side by side. Each channel is 1.3 to 1.75 um high against 9 um before. The slow stage's NMOS face
+down into the lower channel, each inverter's gates meet in metal 1 across its channel, and the two output
+PMOS of a stage share their gate through a poly bar. The buffers' and arbiter's inner nodes run in metal 3
+over the vddl PMOS, half B in one row and its mirror half A in the next. The line-start crossing uses
+right angles only, with a vss shield between the two leads. The cell is 17.9 x 31.7 um and the array
+345 x 31.7 um (10,931 um2). DRC, LVS, extraction and the device count pass as before.
+
+Extracted wiring in interior cell 8, total to all other nets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - first cut (fF)
+     - second cut (fF)
+   * - f8 (fast line)
+     - 18.5
+     - 5.79
+   * - s8 (slow line)
+     - 16.4
+     - 5.35
+   * - fm
+     - 10.1
+     - 3.67
+   * - sm
+     - 9.2
+     - 3.44
+   * - nb, na
+     - 13.9, 13.9
+     - 5.17, 5.31
+   * - stop_tap, start_tap
+     - 8.70, 8.69
+     - 4.25, 4.38
+
+The largest coupling between the two lines in an interior cell, neighbours included, is 0.04 fF (f to s),
+and 0.17 fF between the two leads at their crossing. A stage's input couples to its output by 0.19 to
+0.42 fF. About 1.7 fF of f8 (the drain-to-source metal 1 of M3 and M29) and 1.2 fF of fm and sm (the
+10 um NMOS drains) belong to the kit's device cells and cannot be routed away. Half B's tracks sit one row
+below half A's, so the arbiter's wiring is not an exact mirror (nb 5.17 fF against na 5.31 fF), and the
+slow line climbs 4.5 um to its tap buffer's gate, so its vertical wire differs from the fast line's while
+the totals agree within 8%. Among the layout's trial runs on the array bench at tt, the step followed
+the slow line's wiring about twice as strongly as the fast line's, and cutting f or fm alone raised it.
+
+On the array bench at code 7 (`signoff run signoff/vernier_array.toml`, extracted array):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - T1 schematic (ps)
+     - step schematic (ps)
+     - T1 extracted (ps)
+     - step extracted (ps)
+     - T1 extracted (LSB)
+   * - tt
+     - 8.20
+     - 9.12
+     - 7.62
+     - 10.17
+     - 0.75
+   * - slow
+     - 11.51
+     - 12.32
+     - 10.29
+     - 13.14
+     - 0.78
+   * - fast
+     - 4.51
+     - 5.41
+     - 4.57
+     - 6.75
+     - 0.68
+
+Failures met on the way to the second cut, with their fixes:
+
+- LVS shorted the arbiter's stack nodes to vss, because the series NMOS (M19, M23) had their source strip
+  drawn to the rail. The device table now says which sources go to the rail.
+- Gate vias of neighbouring columns 0.18 um apart (M2.b). Those columns moved 0.1 um apart.
+- The 0.3 x 0.3 um pads of stacked drain vias were under the minimum area on the middle metals (M2.d,
+  M3.d). They are 0.3 x 0.5 um.
+- A crossing via came too close to xlead2's input via (M2.b, M3.b). The crossing vias moved.
+- A lone gate-via pad on M30 and a short fin track piece (M2.d, M3.d). Each device now says whether it
+  gets a gate via, and the track piece is 0.3 um tall.
+- A notch between the skew device's via and cell 1's input track (M3.b). The skew region's track piece
+  is wider.
+- A metal 1 gate bridge 0.18 um from the vss rail (M1.e) and an implant hole near the rail's tap (pSD.l).
+  The rail and the NMOS row moved up 0.05 um, and the bridge later became poly.
+- The fast line's via2 0.03 um from the gate via pads in the shortened upper channel (M2.b). The gate
+  lines there are 0.3 um wide.
+- The M29 gate contact and the M3 gate via pad fell under the minimum area once their lines were gone
+  (M1.d, M2.d). The pads are larger.
+- A trial with the fast track over the NMOS row broke M4.b and raised f8 to 6.33 fF, so it was dropped.
+
+The step at code 7 is 7 to 25% above the schematic's, because fm and sm carry 3.4 to 3.7 fF that the
+schematic did not estimate. The t1 row is met at tt and slow and missed at fast (0.68 LSB against 0.7),
+since the 2.4u centring load was sized on the schematic. The channel's benches stay on the schematic
+array until the cell's stages and the centring load are tuned on the extracted array, so that the trim
+still lands on code 7 or 8 at tt.
 
 The layout fault (tests/faults/slow_pmos_in_rail_well.patch) draws one of the slow stage's two
 body-biased pull-ups of every cell in the vddl well, and LVS catches it (faults in

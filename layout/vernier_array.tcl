@@ -4,20 +4,30 @@ drc off
 file mkdir build/layout
 cd build/layout
 
-# ROWS AND TRACKS
-# Every NMOS diffusion ends at ntop and every PMOS diffusion starts at sbottom (nwell strip) or
-# pbottom (vddl well), so each gate and drain leaves its device towards the channel in between.
+# ROWS
+# From the bottom: the nwell strip with the slow stage's PMOS facing up, the lower channel with the vss
+# rail, the NMOS row, the upper channel and the vddl PMOS row facing down. The slow line runs in the
+# lower channel and the fast line in the upper one, so the NMOS row keeps them about 11 um apart. Each
+# channel holds its line's track alone and is kept as short as the vias allow.
 set pitch 1.2
 set axis_gap 0.2    ;# the two arbiter halves face each other with their gate vias
-set width [expr {16 * $pitch + $axis_gap}]
-set ntop 11.0
-set sbottom 13.4
-set nwell_rail 11.92
-set pbottom 20.0
+set first 0.7
+set width [expr {$first + 13 * $pitch + $axis_gap + 1.4}]
+set strap_x [expr {$width - 0.3}]
+set tie_rail 0.45
+set low_rail 1.05
+set stop 5.6
+set vss_rail 6.5
+set nbot 7.35
+set ntop [expr {$nbot + 10.0}]
+set pbottom [expr {$ntop + 1.3}]
 set vddl_rail [expr {$pbottom + 12.6}]
 set height [expr {$vddl_rail + 0.4}]
-# The arbiter's tracks are stacked as mirror images about the two line tracks: stop_tap, nb, f | s, na, start_tap.
-array set track {m 11.85 stop 12.6 nb 13.15 f 13.7 s 14.25 na 14.8 start 15.35}
+
+# The two lines' tracks are in metal 5, the others in metal 3. The inner nodes of the buffers and the
+# arbiter run over the vddl PMOS in rows b and a, half B of the arbiter in row b and its mirror half A
+# in row a.
+array set track [list s $vss_rail f [expr {$ntop + 0.65}] b [expr {$pbottom + 0.95}] a [expr {$pbottom + 1.55}]]
 
 proc rect {layer x1 y1 x2 y2} {
     lassign [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] x1 y1 x2 y2
@@ -31,8 +41,17 @@ proc via {cut lower upper x y} {
     rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-proc line {x y1 y2} {
-    rect m2 [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
+proc line {x y1 y2 {layer m2}} {
+    rect $layer [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
+}
+
+proc up_to_m5 {x y {pads {m3 m4}}} {
+    via via2 m2 m3 $x $y
+    via via3 m3 m4 $x $y
+    via via4 m4 m5 $x $y
+    foreach layer $pads {
+        rect $layer [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    }
 }
 
 proc pin {name layer x y index} {
@@ -46,49 +65,56 @@ proc pin {name layer x y index} {
 # RAILS, TAPS AND WELLS
 # Taps stop short of the ends, so that a piece at the end of a row still has its well around them
 # and abutting pieces never put two cuts too close.
-proc rails {x1 x2} {
-    rect m1 $x1 0 $x2 0.4
-    rect psd $x1 0.05 $x2 0.35
-    rect psc [expr {$x1 + 0.2}] 0.12 [expr {$x2 - 0.2}] 0.28
-
-    rect nwell $x1 11.5 $x2 17.81
-    set y $::nwell_rail
-    rect nsd [expr {$x1 + 0.3}] [expr {$y - 0.18}] [expr {$x2 - 0.3}] [expr {$y + 0.18}]
+proc tie {x1 x2 y diffusion} {
+    rect $diffusion [expr {$x1 + 0.3}] [expr {$y - 0.18}] [expr {$x2 - 0.3}] [expr {$y + 0.18}]
     rect m1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-    rect nsc [expr {$x1 + 0.4}] [expr {$y - 0.08}] [expr {$x2 - 0.4}] [expr {$y + 0.08}]
+    rect [expr {$diffusion eq "nsd" ? "nsc" : "psc"}] [expr {$x1 + 0.4}] [expr {$y - 0.08}] [expr {$x2 - 0.4}] [expr {$y + 0.08}]
+}
 
-    # The kit grows a buried layer under any n-well over 3 um wide, so the two wells stand 1.8 um apart.
-    set y $::vddl_rail
-    rect nwell $x1 [expr {$::pbottom - 0.35}] $x2 $::height
-    rect nsd [expr {$x1 + 0.3}] [expr {$y - 0.15}] [expr {$x2 - 0.3}] [expr {$y + 0.15}]
-    rect m1 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-    rect nsc [expr {$x1 + 0.4}] [expr {$y - 0.08}] [expr {$x2 - 0.4}] [expr {$y + 0.08}]
+proc rails {x1 x2} {
+    global tie_rail low_rail stop vss_rail pbottom vddl_rail height
+    rect nwell $x1 0 $x2 [expr {$stop + 0.31}]
+    tie $x1 $x2 $tie_rail nsd
+    rect m1 $x1 [expr {$low_rail - 0.2}] $x2 [expr {$low_rail + 0.2}]
+
+    rect m1 $x1 [expr {$vss_rail - 0.2}] $x2 [expr {$vss_rail + 0.2}]
+    rect psd $x1 [expr {$vss_rail - 0.15}] $x2 [expr {$vss_rail + 0.15}]
+    rect psc [expr {$x1 + 0.2}] [expr {$vss_rail - 0.08}] [expr {$x2 - 0.2}] [expr {$vss_rail + 0.08}]
+
+    rect nwell $x1 [expr {$pbottom - 0.35}] $x2 $height
+    rect nsd [expr {$x1 + 0.3}] [expr {$vddl_rail - 0.15}] [expr {$x2 - 0.3}] [expr {$vddl_rail + 0.15}]
+    rect m1 $x1 [expr {$vddl_rail - 0.2}] $x2 [expr {$vddl_rail + 0.2}]
+    rect nsc [expr {$x1 + 0.4}] [expr {$vddl_rail - 0.08}] [expr {$x2 - 0.4}] [expr {$vddl_rail + 0.08}]
 }
 
 # DEVICES
-# Bands n (NMOS), s (PMOS in the nwell strip) and p (PMOS in the vddl well). A mirrored device has its
-# drain on the right and its gate via on the left.
+# Bands n (NMOS facing up), f (NMOS facing down), s (PMOS in the nwell strip, facing up) and p (PMOS in
+# the vddl well, facing down). A device faces the channel it is wired from. A mirrored device has its
+# drain on the right and its gate via and source on the left.
+# Gates are wired in metal 2 and the drains on the two lines in metal 5. The fast stage's inner node
+# uses metal 4, so that it does not run beside the fast line's gate line in the same metal. The other
+# drains stay in metal 2, under the lines' tracks.
 set devices 0
-proc mos {band x0 w l mirror drain source} {
-    global ntop sbottom pbottom devices
+proc mos {band x0 w l mirror {drain 1} {both 0} {to_rail 1} {gate_via 1} {top m4}} {
+    global ntop nbot stop pbottom devices vss_rail vddl_rail low_rail
     set side [expr {$mirror ? -1 : 1}]
     set hx [expr {$l / 2.0 + 0.34}]
     set contact [expr {$l / 2.0 + 0.19}]
-    if {$band eq "n"} {
-        set edge $ntop
-        set bottom [expr {$ntop - $w - 0.18}]
-        set size [list [expr {2 * $hx}] [expr {$w + 0.55}]]
-        set options {topc 1 botc 0}
-        set type sg13_lv_nmos
-        set dir -1
-    } else {
-        set edge [expr {$band eq "s" ? $sbottom : $pbottom}]
-        set bottom [expr {$edge - 0.37}]
-        set size [list [expr {2 * $hx + 0.62}] [expr {$w + 0.68}]]
-        set options {topc 0 botc 1}
-        set type sg13_lv_pmos
-        set dir 1
+    switch $band {
+        n {set edge $ntop; set out 1; set type sg13_lv_nmos; set rail $vss_rail}
+        f {set edge $nbot; set out -1; set type sg13_lv_nmos; set rail ""}
+        s {set edge $stop; set out 1; set type sg13_lv_pmos; set rail $low_rail}
+        p {set edge $pbottom; set out -1; set type sg13_lv_pmos; set rail $vddl_rail}
     }
+    if {$type eq "sg13_lv_nmos"} {
+        set size [list [expr {2 * $hx}] [expr {$w + ($both ? 0.74 : 0.55)}]]
+        set below [expr {$out > 0 ? ($both ? 0.37 : 0.18) : 0.37}]
+    } else {
+        set size [list [expr {2 * $hx + 0.62}] [expr {$w + 0.68}]]
+        set below [expr {$out > 0 ? 0.31 : 0.37}]
+    }
+    set options [list topc [expr {$out > 0 || $both}] botc [expr {$out < 0 || $both}]]
+    set bottom [expr {($out > 0 ? $edge - $w : $edge) - $below}]
     set name dev[incr devices]
     set left [format %.3fum [expr {$x0 - [lindex $size 0] / 2.0}]]
     box $left [format %.3fum $bottom] $left [format %.3fum $bottom]
@@ -103,38 +129,54 @@ proc mos {band x0 w l mirror drain source} {
     flatten -doinplace
     select clear
 
-    # Gate contact out to a via on the source side
-    set ybar [expr {$edge - $dir * 0.14}]
-    set yfar [expr {$edge - $dir * 0.47}]
-    rect m1 [expr {$x0 - $side * 0.13}] $ybar [expr {$x0 + $side * 0.51}] $yfar
-    via via1 m1 m2 [expr {$x0 + $side * 0.36}] [expr {$edge - $dir * 0.32}]
-
+    # Gate contact out to a via on the source side (gate_via 2: the far contact only)
+    set ends {}
+    if {$gate_via == 1} {lappend ends $edge $out}
+    if {$both && $gate_via} {lappend ends [expr {$edge - $out * $w}] [expr {-$out}]}
+    foreach {e o} $ends {
+        rect m1 [expr {$x0 - $side * 0.13}] [expr {$e + $o * 0.14}] [expr {$x0 + $side * 0.51}] [expr {$e + $o * 0.47}]
+        via via1 m1 m2 [expr {$x0 + $side * 0.36}] [expr {$e + $o * 0.32}]
+    }
     if {$drain} {
-        via via1 m1 m2 [expr {$x0 - $side * 0.315}] [expr {$edge + $dir * 0.3}]
+        set xd [expr {$x0 - $side * 0.315}]
+        set yd [expr {$edge - $out * 0.3}]
+        via via1 m1 m2 $xd $yd
+        set pads {m2}
+        if {$top ne "m2"} {
+            via via2 m2 m3 $xd $yd
+            via via3 m3 m4 $xd $yd
+            lappend pads m3
+        }
+        if {$top eq "m5"} {
+            via via4 m4 m5 $xd $yd
+            lappend pads m4
+        }
+        foreach layer $pads {
+            rect $layer [expr {$xd - 0.15}] [expr {$yd - 0.25}] [expr {$xd + 0.15}] [expr {$yd + 0.25}]
+        }
     }
-    if {$source} {
+    if {$rail ne "" && !$both && $to_rail} {
         set xs [expr {$x0 + $side * $contact}]
-        set inner [expr {$edge + $dir * ($w - 0.07)}]
-        set rail [expr {$band eq "n" ? 0.2 : $::vddl_rail}]
-        rect m1 [expr {$xs - 0.13}] $inner [expr {$xs + 0.13}] $rail
+        rect m1 [expr {$xs - 0.13}] [expr {$edge - $out * ($w - 0.07)}] [expr {$xs + 0.13}] $rail
     }
 }
 
+# Columns 0-1 and 12-13 face each other with their gate vias too, so they stand 0.1 um further apart.
 proc column {index} {
-    expr {0.6 + $::pitch * $index + ($index > 10 ? $::axis_gap : 0)}
+    expr {$::first + $::pitch * $index + ($index > 8 ? $::axis_gap : 0) + ($index > 0 ? 0.1 : 0) + ($index > 12 ? 0.1 : 0)}
 }
-proc mirrored {index} { expr {$index > 10} }
-proc gate {index} { expr {[column $index] + ([mirrored $index] ? -0.36 : 0.36)} }
-proc drain {index} { expr {[column $index] + ([mirrored $index] ? 0.315 : -0.315)} }
+proc gate {index mirror} { expr {[column $index] + ($mirror ? -0.36 : 0.36)} }
+proc drain {index mirror} { expr {[column $index] + ($mirror ? 0.315 : -0.315)} }
+proc source {index mirror l} { expr {[column $index] + ($mirror ? -1 : 1) * ($l / 2.0 + 0.19)} }
 
-proc net {name xs {from {}} {to {}}} {
-    set y $::track($name)
+proc net {row m2_ends {m4_ends {}}} {
+    set y $::track($row)
+    set xs [concat $m2_ends $m4_ends]
     set lo [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
     set hi [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
-    if {$from ne ""} {set lo $from}
-    if {$to ne ""} {set hi $to}
     rect m3 $lo [expr {$y - 0.1}] $hi [expr {$y + 0.1}]
-    foreach x $xs {via via2 m2 m3 $x $y}
+    foreach x $m2_ends {via via2 m2 m3 $x $y}
+    foreach x $m4_ends {via via3 m3 m4 $x $y}
 }
 
 # CELL
@@ -142,82 +184,173 @@ cellname create vernier_cell
 load vernier_cell
 rails 0 $width
 
-# Columns 0-2 carry the fast-line stage, 3-5 the slow-line stage drawn the same way one stage further
-# on, 6-7 the fast tap buffer, 8-10 arbiter half B, and 11-15 the mirror image of 6-10 for the slow line.
-# band  column  w  l  source-to-rail  (drain via follows unless the drain is a stack node)
+# Columns 0-1 carry the fast stage, 2-4 the slow stage below the row (column 2 also holds the fast
+# stage's second output PMOS above it), 4-5 the fast tap buffer, 6-8 arbiter half B, 9-11 its mirror
+# image A, and 12-13 the slow tap buffer.
+# band  column  w  l  mirrored  drain-via  both-gate-contacts  source-to-rail  gate-via
 set rows {
-    n 0 10 0.25 1   p 0 0.3 0.13 1
-    n 1 0.3 0.13 1  p 1 9 0.25 1    p 2 9 0.25 1
-    n 3 10 0.25 1   s 3 0.3 0.13 1
-    n 4 0.3 0.13 1  s 4 4.1 0.25 1  s 5 4.1 0.25 1
-    n 6 6 0.25 1    p 6 0.5 0.25 1
-    n 7 0.5 0.25 1  p 7 12 0.25 1
-    n 8 6 0.25 0    p 8 3 0.25 1
-    n 9 6 0.25 1    p 9 3 0.25 1
-    n 10 0.3 0.13 1 p 10 0.6 0.13 1
-    n 11 0.3 0.13 1 p 11 0.6 0.13 1
-    n 12 6 0.25 1   p 12 3 0.25 1
-    n 13 6 0.25 0   p 13 3 0.25 1
-    n 14 0.5 0.25 1 p 14 12 0.25 1
-    n 15 6 0.25 1   p 15 0.5 0.25 1
+    n 0 10 0.25 1 1 0 1 1   p 0 0.3 0.13 1 1 0 1 1
+    n 1 0.3 0.13 1 1 0 0 0   p 1 9 0.25 1 1 0 1 1
+    p 2 9 0.25 0 1 0 1 0   f 2 10 0.25 1 1 0 1 1   s 2 0.3 0.13 1 1 0 1 1
+    f 3 0.3 0.13 1 1 0 1 1   s 3 4.1 0.25 1 1 0 1 1
+    s 4 4.1 0.25 0 1 0 1 0   n 4 6 0.25 1 1 0 1 1   p 4 0.5 0.25 1 1 0 1 1
+    n 5 0.5 0.25 1 1 0 1 0   p 5 12 0.25 1 1 0 1 1
+    n 6 6 0.25 1 1 0 0 0   p 6 3 0.25 1 1 0 1 1
+    n 7 6 0.25 0 0 0 1 0   p 7 3 0.25 0 1 0 1 1
+    n 8 0.3 0.13 0 1 0 1 0   p 8 0.6 0.13 0 1 0 1 1
+    n 9 0.3 0.13 1 1 0 1 0   p 9 0.6 0.13 1 1 0 1 1
+    n 10 6 0.25 1 0 0 1 0   p 10 3 0.25 1 1 0 1 1
+    n 11 6 0.25 0 1 0 0 0   p 11 3 0.25 0 1 0 1 1
+    n 12 0.5 0.25 0 1 0 1 0   p 12 12 0.25 0 1 0 1 1
+    n 13 6 0.25 1 1 1 1 2   p 13 0.5 0.25 1 1 0 1 0
 }
-foreach {band index w l source} $rows {
-    set stack [expr {$band eq "n" && $index in {9 12}}]
-    mos $band [column $index] $w $l [mirrored $index] [expr {!$stack}] $source
+set line_drains {n1 p1 p2 f3 s3 s4}
+set inner_drains {n0 p0}
+foreach {band index w l mirror drain both to_rail gate_via} $rows {
+    set top [expr {"$band$index" in $line_drains ? "m5" : ("$band$index" in $inner_drains ? "m4" : "m2")}]
+    mos $band [column $index] $w $l $mirror $drain $both $to_rail $gate_via $top
 }
+
+# Sources without a straight path to vss
+# A device facing down, and the slow buffer's input NMOS with its second gate contact, have a gate
+# contact across their source's way to the rail. Each reaches its neighbour's source strip in metal 1.
+proc bar {x1 x2 y1 y2} { rect m1 [expr {$x1 - 0.13}] $y1 [expr {$x2 + 0.13}] $y2 }
+bar [source 12 0 0.25] [source 13 1 0.25] [expr {$ntop - 3.15}] [expr {$ntop - 2.85}]
+
+# The fast stage's output NMOS turns its source away from the stage's inner node before it runs down
+# to the rail, and the slow stage's input NMOS joins that strip.
+set drop [expr {[column 1] + 0.3}]
+bar [source 1 1 0.13] $drop [expr {$ntop - 0.95}] [expr {$ntop - 0.7}]
+bar $drop $drop $vss_rail [expr {$ntop - 0.7}]
+bar $drop [source 2 1 0.25] [expr {$nbot + 4.85}] [expr {$nbot + 5.15}]
+bar [source 1 1 0.13] [source 1 1 0.13] [expr {$ntop - 0.95}] [expr {$ntop - 0.2}]
+
+# The slow stage's output NMOS climbs clear of its drain via and joins the fast buffer's source.
+set climb [expr {$nbot + 0.95}]
+bar [source 3 1 0.13] [source 3 1 0.13] [expr {$nbot + 0.07}] $climb
+bar [source 3 1 0.13] [source 4 1 0.25] [expr {$climb - 0.25}] $climb
 
 # Stack nodes
-# The series NMOS of each arbiter half meets its partner in metal 1, because no two devices share diffusion.
-foreach {series partner} {8 9 13 12} {
-    set x1 [expr {[column $series] + ([mirrored $series] ? -0.315 : 0.315)}]
-    set x2 [drain $partner]
-    rect m1 [expr {min($x1, $x2) - 0.13}] [expr {$ntop - 3.15}] [expr {max($x1, $x2) + 0.13}] [expr {$ntop - 2.85}]
+# The series NMOS of each arbiter half meets its partner over the partner's drain in metal 2, because
+# no two devices share diffusion.
+foreach {series partner} {6 7 11 10} {
+    set y [expr {$ntop - 3.0}]
+    set x1 [source $series [expr {$series == 6}] 0.25]
+    set x2 [drain $partner [expr {$partner == 10}]]
+    via via1 m1 m2 $x1 $y
+    via via1 m1 m2 $x2 $y
+    rect m2 [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.15}]
 }
 
-# Vertical lines
-# The slow stage's lines run on past its short PMOS to the height of the fast stage's, so both lines
-# carry the same wire into every cell. The drain lines of columns 9 and 12 cross their NMOS unconnected
-# for the same reason, since nb and na meet their tracks at different heights.
+# Upper channel
 set ngate [expr {$ntop + 0.32}]
 set ndrain [expr {$ntop - 0.3}]
 set pgate [expr {$pbottom - 0.32}]
 set pdrain [expr {$pbottom + 0.3}]
-foreach index {0 1 3 4 6 7 8 9 10 11 12 13 14 15} {line [gate $index] $ngate $pgate}
-foreach index {0 1 3 4 6 7 8 9 10 11 12 13 14 15} {line [drain $index] $ndrain $pdrain}
-line [gate 2] $track(m) $pgate
-line [drain 2] $track(f) $pdrain
-line [gate 5] $track(m) $pgate
-line [drain 5] [expr {$sbottom + 0.3}] $pdrain
+# An inverter's two gate contacts meet in metal 1 across the channel, and a gate line in metal 2 starts
+# at the PMOS only where the gate's net runs in row b or a. Only the fast line's own gates cross the
+# channel in metal 2.
+foreach index {1 5 6 7 8 9 10 11 12 13} {
+    set x [column $index]
+    rect m1 [expr {$x - 0.13}] [expr {$ntop + 0.14}] [expr {$x + 0.13}] [expr {$pbottom - 0.14}]
+}
+foreach {index mirror} {0 1 4 1} {line [gate $index $mirror] $ngate $pgate}
+foreach {index mirror end} {5 1 b 6 1 b 7 0 a 8 0 b 9 1 a 10 1 b 11 0 a 12 0 a} {
+    line [gate $index $mirror] $pgate $track($end)
+}
+line [drain 0 1] $ndrain $pdrain m4
+foreach {index mirror end} {4 1 b 5 1 b 6 1 b 8 0 pdrain 9 1 pdrain 11 0 a 12 0 a 13 1 a} {
+    line [drain $index $mirror] $ndrain [expr {$end eq "pdrain" ? $pdrain : $track($end)}]
+}
+# The gate lines that meet the fast line's track are as wide as their vias, because the vias nearly touch.
+foreach {index mirror} {0 1 4 1} {
+    set x [gate $index $mirror]
+    rect m2 [expr {$x - 0.15}] [expr {$ngate - 0.15}] [expr {$x + 0.15}] [expr {$pgate + 0.15}]
+}
+line [drain 1 1] $ndrain $pdrain m5
 
-# Tracks
-net f [list [gate 0]] 0
-net f [list [drain 1] [drain 2] [gate 6]] {} $width
-net s [list [gate 3]] 0
-net s [list [drain 4] [drain 5] [gate 15]] {} $width
-net m [list [drain 0] [gate 1] [gate 2]]
-net m [list [drain 3] [gate 4] [gate 5]]
-net nb [list [drain 6] [gate 7]]
-net stop [list [drain 7] [gate 8]]
-net nb [list [drain 8] [drain 9] [gate 10] [gate 12]]
-net na [list [drain 13] [drain 12] [gate 11] [gate 9]]
-net start [list [drain 14] [gate 13]]
-net na [list [drain 15] [gate 14]]
+# Stage inner node
+# The first inverter's drains reach the second's gates in a metal 3 jog below the PMOS, and the
+# two output PMOS share their gates through a poly bar under their sources and drains.
+set y $pgate
+via via3 m3 m4 [drain 0 1] $y
+rect m3 [expr {[drain 0 1] - 0.15}] [expr {$y - 0.1}] [expr {[gate 1 1] + 0.15}] [expr {$y + 0.1}]
+via via2 m2 m3 [gate 1 1] $y
+rect m2 [expr {[gate 1 1] - 0.15}] [expr {$y - 0.35}] [expr {[gate 1 1] + 0.15}] [expr {$y + 0.15}]
+rect m1 [expr {[column 2] - 0.15}] [expr {$pbottom - 0.47}] [expr {[column 2] + 0.15}] [expr {$pbottom - 0.14}]
+rect poly [expr {[column 1] + 0.1}] [expr {$pbottom - 0.37}] [expr {[column 2] - 0.1}] [expr {$pbottom - 0.12}]
+line [drain 2 0] $track(f) $pdrain m5
+line [drain 7 0] $pdrain $track(b)
+line [drain 10 1] $pdrain $track(a)
+
+# Lower channel
+# The slow stage's inner node runs in metal 2 from drain to drain and takes the second inverter's gates
+# in short bars. Its two output PMOS share their gates through a poly bar, as in the fast stage.
+set sgate [expr {$stop + 0.32}]
+set sdrain [expr {$stop - 0.3}]
+set fgate [expr {$nbot - 0.32}]
+set fdrain [expr {$nbot + 0.3}]
+line [gate 2 1] $fgate $sgate
+line [drain 2 1] $fdrain $sdrain
+foreach y [list $fgate $sgate] {
+    rect m2 [drain 2 1] [expr {$y - 0.1}] [gate 3 1] [expr {$y + 0.1}]
+}
+line [drain 3 1] $fdrain $sdrain m5
+line [drain 4 0] $sdrain $track(s) m5
+rect poly [expr {[column 3] + 0.1}] [expr {$stop + 0.12}] [expr {[column 4] - 0.1}] [expr {$stop + 0.37}]
+rect m1 [expr {[column 4] - 0.15}] [expr {$stop + 0.14}] [expr {[column 4] + 0.15}] [expr {$stop + 0.47}]
+# The slow buffer's NMOS takes the slow line at its lower gate contact, and passes it on through its
+# gate to the PMOS above. The line climbs to that contact in metal 5, clear of everything around it.
+set slow_tap [gate 13 1]
+set y [expr {$ntop - 6.0 - 0.32}]
+up_to_m5 $slow_tap $y {m2 m3 m4}
+line $slow_tap $y $track(s) m5
+
+# vddl reaches the slow stage's sources through a strap in metal 4 at the cell's right edge.
+line $strap_x $low_rail $vddl_rail m4
+foreach y [list $low_rail $vddl_rail] {
+    via via1 m1 m2 $strap_x $y
+    via via2 m2 m3 $strap_x $y
+    via via3 m3 m4 $strap_x $y
+    foreach layer {m2 m3} {
+        rect $layer [expr {$strap_x - 0.15}] [expr {$y - 0.25}] [expr {$strap_x + 0.15}] [expr {$y + 0.25}]
+    }
+}
+
+# Line tracks
+# Each line enters at the cell's left edge to its stage's input gate line and leaves from the stage's
+# output drain line to the right edge.
+foreach {row input output} [list f [gate 0 1] [drain 1 1] s [gate 2 1] [drain 3 1]] {
+    set y $track($row)
+    rect m5 0 [expr {$y - 0.15}] [expr {$input + 0.15}] [expr {$y + 0.15}]
+    up_to_m5 $input $y
+    rect m5 [expr {$output - 0.1}] [expr {$y - 0.1}] $width [expr {$y + 0.1}]
+}
+up_to_m5 [gate 4 1] $track(f)
+
+# Buffer and arbiter tracks
+net b [list [gate 5 1] [drain 4 1]]
+net b [list [gate 6 1] [drain 5 1]]
+net b [list [gate 8 0] [gate 10 1] [drain 6 1] [drain 7 0]]
+net a [list [gate 9 1] [gate 7 0] [drain 11 0] [drain 10 1]]
+net a [list [gate 11 0] [drain 12 0]]
+net a [list [gate 12 0] [drain 13 1]]
 
 # Ports
-set label_y [expr {$ntop + 1.0}]
-pin fin m3 0.1 $track(f) 1
-pin fout m3 [expr {$width - 0.1}] $track(f) 2
-pin sin m3 0.1 $track(s) 3
-pin sout m3 [expr {$width - 0.1}] $track(s) 4
-pin q m2 [drain 11] $label_y 5
-pin qb m2 [drain 10] $label_y 6
+set label_y $track(f)
+pin fin m5 0.1 $track(f) 1
+pin fout m5 [expr {$width - 0.1}] $track(f) 2
+pin sin m5 0.1 $track(s) 3
+pin sout m5 [expr {$width - 0.1}] $track(s) 4
+pin q m2 [drain 9 1] $label_y 5
+pin qb m2 [drain 8 0] $label_y 6
 pin vddl m1 [expr {$width / 2}] $vddl_rail 7
-pin nwell m1 [expr {$width / 2}] $nwell_rail 8
-pin vss m1 [expr {$width / 2}] 0.2 9
+pin nwell m1 [expr {$width / 2}] $tie_rail 8
+pin vss m1 [expr {$width / 2}] $vss_rail 9
 save vernier_cell
 
 # ARRAY
-set crossing 2.0
+set crossing 4.0
 set skew_width $pitch
 cellname create vernier_array
 load vernier_array
@@ -233,22 +366,31 @@ place xlead1 $x
 set x [expr {$x + $width}]
 rails $x [expr {$x + $crossing}]
 
-# The first dummy's fast stage runs the start line, so the lines swap tracks before the second dummy:
-# start_lead steps down in metal 3 while stop_lead bridges over it in metal 4.
-set down [expr {$x + 0.8}]
-rect m3 $x [expr {$track(f) - 0.1}] [expr {$down + 0.1}] [expr {$track(f) + 0.1}]
-set lo [expr {min($track(f), $track(s)) - 0.1}]
-set hi [expr {max($track(f), $track(s)) + 0.1}]
-rect m3 [expr {$down - 0.1}] $lo [expr {$down + 0.1}] $hi
-rect m3 [expr {$down - 0.1}] [expr {$track(s) - 0.1}] [expr {$x + $crossing}] [expr {$track(s) + 0.1}]
-set up [expr {$x + 0.3}]
-set over [expr {$x + 1.4}]
-rect m3 $x [expr {$track(s) - 0.1}] [expr {$up + 0.15}] [expr {$track(s) + 0.1}]
-via via3 m3 m4 $up $track(s)
-rect m4 [expr {$up - 0.1}] $track(s) [expr {$up + 0.1}] $track(f)
-rect m4 [expr {$up - 0.1}] [expr {$track(f) - 0.1}] [expr {$over + 0.1}] [expr {$track(f) + 0.1}]
-via via3 m3 m4 $over $track(f)
-rect m3 [expr {$over - 0.15}] [expr {$track(f) - 0.1}] [expr {$x + $crossing}] [expr {$track(f) + 0.1}]
+# The first dummy's fast stage runs the start line, so the lines swap channels before the second
+# dummy. start_lead drops on the right and stop_lead climbs on the left and passes over start_lead in
+# row a, so the two only cross at right angles. A vss shield in metal 2 and 3 stands between them.
+set down [expr {$x + $crossing - 2.0}]
+set up [expr {$x + 0.5}]
+set over [expr {$x + $crossing - 0.45}]
+rect m5 $x [expr {$track(f) - 0.1}] [expr {$down + 0.15}] [expr {$track(f) + 0.1}]
+up_to_m5 $down $track(f)
+line $down $track(f) $track(s)
+up_to_m5 $down $track(s)
+rect m5 [expr {$down - 0.15}] [expr {$track(s) - 0.1}] [expr {$x + $crossing}] [expr {$track(s) + 0.1}]
+rect m5 $x [expr {$track(s) - 0.1}] [expr {$up + 0.15}] [expr {$track(s) + 0.1}]
+up_to_m5 $up $track(s)
+line $up $track(s) $track(a)
+via via2 m2 m3 $up $track(a)
+rect m3 [expr {$up - 0.15}] [expr {$track(a) - 0.1}] [expr {$over + 0.15}] [expr {$track(a) + 0.1}]
+via via2 m2 m3 $over $track(a)
+line $over $track(a) $track(f)
+up_to_m5 $over $track(f)
+set shield [expr {($up + $down) / 2}]
+line $shield $stop [expr {$track(a) + 0.4}]
+via via1 m1 m2 $shield $vss_rail
+via via2 m2 m3 $shield $track(b)
+rect m3 [expr {$up + 0.3}] [expr {$track(b) - 0.1}] [expr {$down - 0.3}] [expr {$track(b) + 0.1}]
+rect m5 [expr {$over - 0.15}] [expr {$track(f) - 0.1}] [expr {$x + $crossing}] [expr {$track(f) + 0.1}]
 
 set x [expr {$x + $crossing}]
 place xlead2 $x
@@ -256,31 +398,31 @@ set x [expr {$x + $width}]
 
 # Skew load
 rails $x [expr {$x + $skew_width}]
-foreach layer {f s} {
-    rect m3 $x [expr {$track($layer) - 0.1}] [expr {$x + $skew_width}] [expr {$track($layer) + 0.1}]
-}
+rect m5 $x [expr {$track(f) - 0.1}] [expr {$x + $skew_width}] [expr {$track(f) + 0.1}]
+rect m5 $x [expr {$track(s) - 0.1}] [expr {$x + $skew_width}] [expr {$track(s) + 0.1}]
 set x0 [expr {$x + 0.6}]
-mos n $x0 2.4 0.25 0 0 1
-rect m1 [expr {$x0 - 0.445}] 0.2 [expr {$x0 - 0.185}] [expr {$ntop - 0.07}]
-line [expr {$x0 + 0.36}] $ngate $track(f)
-via via2 m2 m3 [expr {$x0 + 0.36}] $track(f)
+mos n $x0 2.4 0.25 0 0
+rect m5 [expr {$x0 + 0.21}] [expr {$track(f) - 0.15}] [expr {$x + $skew_width}] [expr {$track(f) + 0.15}]
+rect m1 [expr {$x0 - 0.445}] $vss_rail [expr {$x0 - 0.185}] [expr {$ntop - 0.07}]
+rect m2 [expr {$x0 + 0.21}] [expr {$ngate - 0.15}] [expr {$x0 + 0.51}] [expr {$track(f) + 0.15}]
+up_to_m5 [expr {$x0 + 0.36}] $track(f)
 set x [expr {$x + $skew_width}]
 
 # Ports in the schematic's order: sin fin q1..q16 qb1..qb16 vddl nwell vss
 for {set k 1} {$k <= 16} {incr k} {
     place xcell$k $x
-    pin q$k m2 [expr {$x + [drain 11]}] $label_y [expr {2 + $k}]
-    pin qb$k m2 [expr {$x + [drain 10]}] $label_y [expr {18 + $k}]
+    pin q$k m2 [expr {$x + [drain 9 1]}] $label_y [expr {2 + $k}]
+    pin qb$k m2 [expr {$x + [drain 8 0]}] $label_y [expr {18 + $k}]
     set x [expr {$x + $width}]
 }
 place xend $x
 set x [expr {$x + $width}]
 
-pin sin m3 0.1 $track(f) 1
-pin fin m3 0.1 $track(s) 2
+pin sin m5 0.1 $track(f) 1
+pin fin m5 0.1 $track(s) 2
 pin vddl m1 [expr {$x / 2}] $vddl_rail 35
-pin nwell m1 [expr {$x / 2}] $nwell_rail 36
-pin vss m1 [expr {$x / 2}] 0.2 37
+pin nwell m1 [expr {$x / 2}] $tie_rail 36
+pin vss m1 [expr {$x / 2}] $vss_rail 37
 select clear
 save vernier_array
 gds write vernier_array.gds

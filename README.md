@@ -24,9 +24,9 @@ forward body bias that this gives trims the step at each corner.
 Figures from `bash .ci/run` on a clean clone of commit 11dc2c1 (`make test`, which runs `signoff run
 signoff/agrvernier.toml`), on the schematics with estimated wire loads. Where a row is judged at
 several loads or codes, or over mismatch samples, the worst of them is given. The array is drawn and
-passes DRC, LVS and extraction, but its first cut carries too much wiring for the trim (T1 of 1.55 to
-1.87 LSB and a step of 10.1 to 17.8 ps at code 7 on the extracted array, listed), so the channel's
-benches still simulate the schematic array, and the rows that the specification holds on the extracted
+passes DRC, LVS and extraction, but its extracted step at code 7 is 7 to 25% above the schematic's
+and its T1 is 0.68 LSB at fast (array bench, listed), so the channel's benches still simulate the
+schematic array until the cell is tuned on the extracted array, and the rows that the specification holds on the extracted
 array (step, dnl) are met on the schematic only. Rows without a bench stand in signoff/pending with
 their reason.
 
