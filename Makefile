@@ -28,11 +28,6 @@ build/xschem/%.spice: xschem/%.sch
 	@dangling=$$(grep -o -E '\bnet[0-9]+\b' $@ | sort | uniq -u); [ -z "$$dangling" ] || \
 		{ echo "$@: $$dangling reach one pin only, a wire is missing"; rm -f $@; exit 1; }
 
-# LVS compares the drawn cell without the schematic's estimated wire loads, which extraction replaces.
-build/lvs/vernier_cell.spice: build/xschem/vernier_cell.spice
-	@mkdir -p build/lvs
-	grep -v -i ' cparasitic ' $< > $@
-
 rtl: build/rtl/vernier_encoder.vvp
 
 build/rtl/vernier_encoder.vvp: rtl/vernier_encoder.sv
@@ -47,7 +42,7 @@ build/layout/vernier_array.gds: layout/vernier_array.tcl
 	@grep -q '^vernier_array: ' build/layout.log || { cat build/layout.log; exit 1; }
 
 # every schematic device drawn as a device of its own, with the schematic's size
-devices: netlists layout build/lvs/vernier_cell.spice
+devices: netlists layout
 	signoff extract signoff/vernier_array.toml vernier_array
 	python3 -m agrvernier.devices spice/vernier_array.spice --include build/xschem/vernier_cell.spice \
 		--cell vernier_array build/extracted/vernier_array.spice
@@ -55,13 +50,13 @@ devices: netlists layout build/lvs/vernier_cell.spice
 layout-picture: layout
 	$(PYTHON_EXE) doc/plot_layout.py
 
-test: netlists rtl layout build/lvs/vernier_cell.spice devices
+test: netlists rtl layout devices
 	python3 -m pytest -q tests
 	@for config in $(CONFIGS); do signoff run $$config | tee build/signoff.log; \
 		tail -n 1 build/signoff.log | grep -q -E '^SIGNOFF (PASS|OPEN)' || exit 1; done
 	@echo "PENDING"; cat signoff/pending
 
-signoff: netlists rtl
+signoff: netlists rtl layout
 	signoff run $(CONFIG)
 
 # trim at tt, then one conversion at each of the 16 code centres through the encoder

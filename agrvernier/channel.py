@@ -1,4 +1,5 @@
 import os
+import re
 import resource
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -178,6 +179,16 @@ class Channel:
     def rail(self):
         return "vdd_pin" if self.top == DIRECT else "xdut.rail"
 
+    def defined(self, subcircuit):
+        return re.search(rf"^\.subckt\s+{subcircuit}\b", self.corner.netlist, re.I | re.M) is not None
+
+    def array_node(self, cell, node):
+        """An inner node of one of the array's cells. The array reaches the netlist only when it is
+        drawn, and the extracted array is flat, naming a cell's node cell_node."""
+        if self.defined("vernier_array"):
+            return f"xdut.xchan.xarray.{cell}_{node}"
+        return f"xdut.xchan.xarray.{cell}.{node}"
+
     def nodesets(self, code, therm_high=False, whole=True):
         """Nodesets for the operating point, which otherwise can fall back to a transient one (up to
         about 190 s of CPU) or fail under mismatch.
@@ -222,7 +233,7 @@ class Channel:
         cells = ["xlead1", "xlead2", "xend"] + [f"xcell{k}" for k in range(1, CELLS + 1)]
         for cell in cells:
             for node in ("fm", "na", "nb", "sm", "start_buffer", "stop_buffer"):
-                guesses[f"xdut.xchan.xarray.{cell}.{node}"] = rail
+                guesses[self.array_node(cell, node)] = rail
         for capture in ("xstart", "xstop"):
             for node in ("setb", "pull"):
                 guesses[f"xdut.xchan.{capture}.{node}"] = rail
@@ -271,8 +282,10 @@ class Channel:
         vdd = self.corner.vdd
         therm = " ".join(f"therm{k}" for k in range(CELLS))
         lines = [f"* {title}", self.corner.header.rstrip(), STEP_OPTIONS, extra, self.corner.netlist.rstrip()]
+        # A drawn level comes with the netlist, extracted.
         for level in ("vernier_array", "bias_dac", "agrvernier"):
-            lines.append(f".include {ROOT / 'spice' / (level + '.spice')}")
+            if not self.defined(level):
+                lines.append(f".include {ROOT / 'spice' / (level + '.spice')}")
         lines.append(f"xdut vdd_pin 0 vref_pin ibias en clear start stop trim0 trim1 trim2 trim3 {therm} {self.top}")
 
         # SUPPLY AND BIAS
@@ -345,7 +358,7 @@ class Channel:
         after = min(run.start_ns, run.stop_ns) - 0.05
         for k in range(1, CELLS + 1):
             for line in ("start", "stop"):
-                control.append(f"meas tran {line}{k} when v(xdut.xchan.xarray.xcell{k}.{line}_tap)=0.5 "
+                control.append(f"meas tran {line}{k} when v({self.array_node(f'xcell{k}', line + '_tap')})=0.5 "
                                f"rise=1 from={after}n")
             control.append(f"let d{k} = (stop{k} - start{k})*1e12")
             control.append(ngspice.report(f"d{k}", None))

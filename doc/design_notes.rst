@@ -1301,9 +1301,50 @@ Failures met on the way to the second cut, with their fixes:
 
 The step at code 7 is 7 to 25% above the schematic's, because fm and sm carry 3.4 to 3.7 fF that the
 schematic did not estimate. The t1 row is met at tt and slow and missed at fast (0.68 LSB against 0.7),
-since the 2.4u centring load was sized on the schematic. The channel's benches stay on the schematic
-array until the cell's stages and the centring load are tuned on the extracted array, so that the trim
-still lands on code 7 or 8 at tt.
+since the 2.4u centring load was sized on the schematic.
+
+Channel on the extracted array
+------------------------------
+
+The channel, trim, sweep, supply_step, power and startup benches now simulate the extracted array
+(vernier_array with its layout key in signoff/agrvernier.toml), and the cell's schematic has lost its
+estimated wire loads. The extracted array is flat, so agrvernier/channel.py names a cell's inner node
+xcell1_fm there and includes the schematic array only when the netlist does not bring the drawn one.
+
+With the second cut and the 4.1u slow pull-ups, the trim at tt chose code 10 on the extracted array
+(`signoff sim signoff/agrvernier.toml trim --corner tt`, step 9.38 ps at code 8), against the locked 7 or
+8. The step at a fixed code falls as the body-biased pull-ups widen, so M11 and M30 were widened in the
+schematic and the layout together:
+
+.. list-table::
+   :header-rows: 1
+
+   * - M11, M30
+     - step at code 8, tt (ps)
+     - trim code at tt
+   * - 4.1u
+     - 9.38
+     - 10
+   * - 4.2u
+     - 8.64
+     - 9
+   * - 4.3u
+     - 8.07
+     - 8
+
+At 4.3u the trim chooses code 11 at slow (8.31 ps) and code 3 at fast (7.95 ps), so every corner keeps
+codes to spare. The 4.3u devices reach 0.05 um from the nwell strip's tie rail in metal 1 (M1.b in the
+KLayout deck, 38 places), so the strip's top edge and every row above it moved up 0.2 um.
+
+With 4.3u and the 2.4u centring load a whole `signoff run signoff/agrvernier.toml` on the extracted array
+met every row that has a bench, but the channel's T1 was 6.33 ps against a step of 8.07 ps at tt (0.78
+LSB), and the sweep's end-point INL was 0.19 LSB at tt, at threshold 1. The extracted line-start wiring
+already loads the stop line, so the centring load is now 1.5u/0.25u. The sweep at tt then gives T1 of
+7.87 ps against an LSB of 8.17 ps, DNL and end-point INL of 0.045 LSB (`signoff sim
+signoff/agrvernier.toml sweep --corner tt`, extracted), and the array bench at code 7 gives T1 of 0.82,
+0.85 and 0.78 LSB at tt, slow and fast (`signoff run signoff/vernier_array.toml`, extracted), which
+meets the t1 row. The design runs on one cell (cell chain, crossings, cell and capture mismatch) simulate
+the cell's schematic, which now carries no wire loads, and were not run again with 4.3u.
 
 The layout fault (tests/faults/slow_pmos_in_rail_well.patch) draws one of the slow stage's two
 body-biased pull-ups of every cell in the vddl well, and LVS catches it (faults in

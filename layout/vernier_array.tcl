@@ -16,9 +16,9 @@ set width [expr {$first + 13 * $pitch + $axis_gap + 1.4}]
 set strap_x [expr {$width - 0.3}]
 set tie_rail 0.45
 set low_rail 1.05
-set stop 5.6
-set vss_rail 6.5
-set nbot 7.35
+set stop 5.8
+set vss_rail 6.7
+set nbot 7.55
 set ntop [expr {$nbot + 10.0}]
 set pbottom [expr {$ntop + 1.3}]
 set vddl_rail [expr {$pbottom + 12.6}]
@@ -192,8 +192,8 @@ set rows {
     n 0 10 0.25 1 1 0 1 1   p 0 0.3 0.13 1 1 0 1 1
     n 1 0.3 0.13 1 1 0 0 0   p 1 9 0.25 1 1 0 1 1
     p 2 9 0.25 0 1 0 1 0   f 2 10 0.25 1 1 0 1 1   s 2 0.3 0.13 1 1 0 1 1
-    f 3 0.3 0.13 1 1 0 1 1   s 3 4.1 0.25 1 1 0 1 1
-    s 4 4.1 0.25 0 1 0 1 0   n 4 6 0.25 1 1 0 1 1   p 4 0.5 0.25 1 1 0 1 1
+    f 3 0.3 0.13 1 1 0 1 1   s 3 4.3 0.25 1 1 0 1 1
+    s 4 4.3 0.25 0 1 0 1 0   n 4 6 0.25 1 1 0 1 1   p 4 0.5 0.25 1 1 0 1 1
     n 5 0.5 0.25 1 1 0 1 0   p 5 12 0.25 1 1 0 1 1
     n 6 6 0.25 1 1 0 0 0   p 6 3 0.25 1 1 0 1 1
     n 7 6 0.25 0 0 0 1 0   p 7 3 0.25 0 1 0 1 1
@@ -401,7 +401,7 @@ rails $x [expr {$x + $skew_width}]
 rect m5 $x [expr {$track(f) - 0.1}] [expr {$x + $skew_width}] [expr {$track(f) + 0.1}]
 rect m5 $x [expr {$track(s) - 0.1}] [expr {$x + $skew_width}] [expr {$track(s) + 0.1}]
 set x0 [expr {$x + 0.6}]
-mos n $x0 2.4 0.25 0 0
+mos n $x0 1.5 0.25 0 0
 rect m5 [expr {$x0 + 0.21}] [expr {$track(f) - 0.15}] [expr {$x + $skew_width}] [expr {$track(f) + 0.15}]
 rect m1 [expr {$x0 - 0.445}] $vss_rail [expr {$x0 - 0.185}] [expr {$ntop - 0.07}]
 rect m2 [expr {$x0 + 0.21}] [expr {$ngate - 0.15}] [expr {$x0 + 0.51}] [expr {$track(f) + 0.15}]

@@ -20,7 +20,6 @@ of the stage delay. Two devices, because the
 fixed length spread of each one sets most of
 its mismatch and two draws halve it
 M4 0.3u: reset pull-down only} 120 -290 0 0 0.14 0.14 {}
-T {line wire} 305 140 0 0 0.14 0.14 {}
 T {M6 6u/0.25u: its threshold spread over
 the line's edge sets the tap; 1.5 um2
 M7 12u/0.25u: fast edge into the arbiter
@@ -34,16 +33,14 @@ threshold spread small} 670 -290 0 0 0.14 0.14 {}
 T {nb = NAND(stop_tap, na)} 660 280 0 0 0.14 0.14 {}
 T {M9 0.3u: reset pull-up only
 M10 10u/0.25u: as M2} -60 600 0 0 0.14 0.14 {}
-T {M11, M30 4.1u/0.25u in nwell: the
+T {M11, M30 4.3u/0.25u in nwell: the
 body-biased pull-up carries the slow
 delay; L 0.25u for trim gain, two
-devices as M3 and M29
+devices as M3 and M29. Width set on
+the extracted array for code 8 at tt
 M12 0.3u: reset pull-down only} 120 600 0 0 0.14 0.14 {}
-T {line wire} 305 540 0 0 0.14 0.14 {}
 T {na = NAND(start_tap, nb)} 660 680 0 0 0.14 0.14 {}
 T {q: start reached the cell first} 960 -130 0 0 0.14 0.14 {}
-T {arbiter wire} 1195 140 0 0 0.14 0.14 {}
-T {arbiter wire} 1195 540 0 0 0.14 0.14 {}
 N -120 60 -40 60 {lab=fin}
 N 20 -30 20 -50 {lab=vddl}
 N 20 0 40 0 {lab=vddl}
@@ -75,7 +72,6 @@ N 180 120 200 120 {lab=vss}
 N 180 60 260 60 {lab=fout}
 N 260 60 260 -90 {lab=fout}
 N 260 -90 260 -330 {lab=fout}
-N 290 60 290 120 {lab=fout}
 N 260 60 290 60 {lab=fout}
 N 290 60 320 60 {lab=fout}
 N 380 -30 380 -50 {lab=vddl}
@@ -170,7 +166,6 @@ N 180 520 200 520 {lab=vss}
 N 180 460 260 460 {lab=sout}
 N 260 460 260 310 {lab=sout}
 N 260 310 260 220 {lab=sout}
-N 290 460 290 520 {lab=sout}
 N 260 460 290 460 {lab=sout}
 N 290 460 320 460 {lab=sout}
 N 380 370 380 350 {lab=vddl}
@@ -259,8 +254,6 @@ C {lab_pin.sym} 180 -50 0 1 {name=l6 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 200 0 0 1 {name=l7 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 180 170 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 200 120 0 1 {name=l9 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 290 150 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 290 180 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 0 0 0 {name=M5 l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 120 0 0 {name=M6 l=0.25u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -50 0 1 {name=l11 sig_type=std_logic lab=vddl}
@@ -293,9 +286,6 @@ C {lab_pin.sym} 1020 -50 0 1 {name=l29 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 1040 0 0 1 {name=l30 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 1020 170 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 120 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1180 150 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1180 120 0 1 {name=l33 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1180 180 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M10 l=0.25u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 350 0 1 {name=l35 sig_type=std_logic lab=vddl}
@@ -303,8 +293,8 @@ C {lab_pin.sym} 40 400 0 1 {name=l36 sig_type=std_logic lab=nwell}
 C {lab_pin.sym} 20 570 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 40 520 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 70 460 0 0 {name=l39 sig_type=std_logic lab=sm}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 400 0 0 {name=M11 l=0.25u w=4.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 280 0 0 {name=M30 l=0.25u w=4.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 400 0 0 {name=M11 l=0.25u w=4.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 280 0 0 {name=M30 l=0.25u w=4.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 230 0 1 {name=l71 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 200 280 0 1 {name=l72 sig_type=std_logic lab=nwell}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 520 0 0 {name=M12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -312,8 +302,6 @@ C {lab_pin.sym} 180 350 0 1 {name=l40 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 200 400 0 1 {name=l41 sig_type=std_logic lab=nwell}
 C {lab_pin.sym} 180 570 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 200 520 0 1 {name=l43 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 290 550 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 290 580 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 400 0 0 {name=M13 l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 520 0 0 {name=M14 l=0.25u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 350 0 1 {name=l45 sig_type=std_logic lab=vddl}
@@ -346,6 +334,3 @@ C {lab_pin.sym} 1020 350 0 1 {name=l63 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 1040 400 0 1 {name=l64 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 1020 570 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 520 0 1 {name=l66 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1180 550 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1180 520 0 1 {name=l67 sig_type=std_logic lab=na}
-C {lab_pin.sym} 1180 580 0 1 {name=l68 sig_type=std_logic lab=vss}

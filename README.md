@@ -23,11 +23,9 @@ forward body bias that this gives trims the step at each corner.
 
 Figures from `bash .ci/run` on a clean clone of commit 11dc2c1 (`make test`, which runs `signoff run
 signoff/agrvernier.toml`), on the schematics with estimated wire loads. Where a row is judged at
-several loads or codes, or over mismatch samples, the worst of them is given. The array is drawn and
-passes DRC, LVS and extraction, but its extracted step at code 7 is 7 to 25% above the schematic's
-and its T1 is 0.68 LSB at fast (array bench, listed), so the channel's benches still simulate the
-schematic array until the cell is tuned on the extracted array, and the rows that the specification holds on the extracted
-array (step, dnl) are met on the schematic only. Rows without a bench stand in signoff/pending with
+several loads or codes, or over mismatch samples, the worst of them is given. The array is drawn, and
+every transistor row simulates its extracted netlist (capacitance only); the other blocks are
+schematics with estimated wire loads. Rows without a bench stand in signoff/pending with
 their reason.
 
 | row | limit | tt | slow | fast | source | bench |
