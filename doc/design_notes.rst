@@ -1349,3 +1349,15 @@ the cell's schematic, which now carries no wire loads, and were not run again wi
 The layout fault (tests/faults/slow_pmos_in_rail_well.patch) draws one of the slow stage's two
 body-biased pull-ups of every cell in the vddl well, and LVS catches it (faults in
 `signoff run signoff/vernier_array.toml`).
+
+CI on the extracted array
+-------------------------
+
+The clean-clone CI of 2f96c6c (`bash .ci/run`, eight cores, empty HOME), the first with every transistor
+row on the extracted array, passed (agrvernier SIGNOFF OPEN with 16 of 22 row items met, vernier_array
+SIGNOFF PASS) in 32.3 minutes of wall time and 230.7 CPU-minutes (user time), against 24.9 minutes and
+179.1 CPU-minutes for 11dc2c1 on the schematic array. The extracted array has 1,812 wiring capacitors
+beside its 571 devices, and a sweep at tt took 1,194 s of CPU against 950 s on the schematic array with
+the same 42 runs (`signoff sim signoff/agrvernier.toml sweep --corner tt`, cpu_s). Neither the wall time
+nor the CPU meets what CI aims at (ci_budget in signoff/pending).
+

@@ -258,8 +258,8 @@ it. A status of open means that the covering run does not exist yet or does not 
      - Each schematic instance is drawn as its own device with no shared diffusion, and the extracted
        netlist is checked to hold the same device count and sizes for each model as the schematic.
      - make devices (agrvernier/devices.py, run by make test) on the extracted array
-     - drawn array: 267 NMOS and 304 PMOS extracted, equal in count and size to the schematic; the
-       channel's benches still simulate the schematic array and the model is not built
+     - drawn array: 267 NMOS and 304 PMOS extracted, equal in count and size to the schematic, and
+       every transistor row simulates the extracted array; the model is not built
    * - RB4
      - moderate
      - Most of a conversion's CPU evaluates the array's transistors, so splitting every line device

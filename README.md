@@ -21,8 +21,8 @@ forward body bias that this gives trims the step at each corner.
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone of commit 11dc2c1 (`make test`, which runs `signoff run
-signoff/agrvernier.toml`), on the schematics with estimated wire loads. Where a row is judged at
+Figures from `bash .ci/run` on a clean clone of commit 2f96c6c (`make test`, which runs `signoff run
+signoff/agrvernier.toml` and `signoff run signoff/vernier_array.toml`). Where a row is judged at
 several loads or codes, or over mismatch samples, the worst of them is given. The array is drawn, and
 every transistor row simulates its extracted netlist (capacitance only); the other blocks are
 schematics with estimated wire loads. Rows without a bench stand in signoff/pending with
@@ -30,40 +30,42 @@ their reason.
 
 | row | limit | tt | slow | fast | source | bench |
 |---|---|---|---|---|---|---|
-| step | 6.5 to 9.5 ps after trim | 8.28 ps | 7.79 ps | 8.01 ps | schematic (array not drawn) | trim |
-| dnl | at most 0.6 LSB | 0.13 LSB | 0.09 LSB | 0.12 LSB | schematic (array not drawn) | sweep |
+| step | 6.5 to 9.5 ps after trim | 7.95 ps | 8.17 ps | 7.86 ps | extracted array | trim |
+| dnl | at most 0.6 LSB | 0.04 LSB | 0.05 LSB | 0.03 LSB | extracted array | sweep |
 | inl | at most 1 LSB at 3 sigma | pending | pending | pending | model (not built) | |
-| code_error | at most 0.5 LSB | 0.02 LSB | 0.11 LSB | 0.09 LSB | schematic | supply_step |
-| code_error_direct (stretch) | recorded | 0.98 LSB | 3.67 LSB | 2.41 LSB | schematic | supply_step |
+| code_error | at most 0.5 LSB | 0.02 LSB | 0.09 LSB | 0.08 LSB | extracted array | supply_step |
+| code_error_direct (stretch) | recorded | 0.95 LSB | 3.37 LSB | 2.27 LSB | extracted array | supply_step |
 | psrr | at least 20 dB at 10 MHz | 43.2 dB | 34.0 dB | 47.4 dB | schematic | psrr |
 | ldo_pm | at least 45 deg | 69.9 deg | 68.5 deg | 72.1 deg | schematic | ldo_ac |
-| supply_current | at most 80 uA | 49.5 uA | | | schematic | power |
+| supply_current | at most 80 uA | 48.7 uA | | | extracted array | power |
 | noise (stretch) | at most 0.5 LSB rms | pending | pending | pending | model (not built) | |
-| function_tt | no wrong code at tt | 0 | | | schematic | channel |
-| function | no wrong code | 0 | 0 | 0 | schematic | channel |
-| function_mismatch | at most 1 LSB over 5 samples | 1 LSB (samples 0, 1, 0, 1, 1) | | | schematic | channel |
+| function_tt | no wrong code at tt | 0 | | | extracted array | channel |
+| function | no wrong code | 0 | 0 | 0 | extracted array | channel |
+| function_mismatch | at most 1 LSB over 5 samples | 1 LSB (samples 0, 1, 0, 1, 1) | | | extracted array | channel |
 | fbb_low | at least 50 mV | 66.8 mV | 71.3 mV | 62.4 mV | schematic | bias |
 | fbb_high | at most 350 mV | 321.4 mV | 322.2 mV | 320.3 mV | schematic | bias |
-| nominal_code | 7 or 8 | 8 | | | schematic | trim |
+| nominal_code | 7 or 8 | 8 | | | extracted array | trim |
 | well_buffer_pm | at least 45 deg | 89.3 deg | 88.0 deg | 89.7 deg | schematic | bias_ac |
-| startup | at most 10 us | 2.41 us | 2.67 us | 2.13 us | schematic | startup |
-| rail | 0.97 to 1.03 V | 1.001 V | 0.992 V | 1.006 V | schematic | startup |
-| startup_fbb | at most 350 mV | 321.4 mV | 322.2 mV | 319.0 mV | schematic | startup |
+| startup | at most 10 us | 2.44 us | 2.70 us | 2.15 us | extracted array | startup |
+| rail | 0.97 to 1.03 V | 1.001 V | 0.992 V | 1.006 V | extracted array | startup |
+| startup_fbb | at most 350 mV | 321.4 mV | 322.2 mV | 318.9 mV | extracted array | startup |
 | model_agreement | at most 0.5 LSB | pending | pending | pending | model (not built) | |
 | logic_bench, logic_reset, logic_route, logic_slack | none failing, no negative slack | pending | | | RTL and flow (not built) | |
 
-The trim search sets the bias code to 8 at tt, 12 at slow and 3 at fast. The channel bench also gives
-the rail droop within a conversion (32, 27 and 38 mV at tt, slow and fast) and runs one full-scale
+The trim search sets the bias code to 8 at tt, 11 at slow and 3 at fast. The channel bench also gives
+the rail droop within a conversion (28, 24 and 33 mV at tt, slow and fast) and runs one full-scale
 conversion at the shortest timing at each corner, which gives code 15. A stop pulse of 60 ps, narrower
 than the 200 ps the pins ask for, gives code 7, 10 and 7 at the centre of code 8 at tt, slow and fast
-(listed). The sweep gives an end-point INL with no mismatch of 0.05, 0.09 and 0.06 LSB (sweep bench
-at each corner with the 2.4u T1 centring load, schematic), within the 0.1 LSB of the mismatch budget. The power bench gives 9.6 pC from the rail per conversion at tt. The startup bench gives
-the idle current from vdd (38.7, 30.5 and 58.2 uA at tt, slow and fast, with ibias apart) and shows the
-well never below 0 V. Over 30 fixed-seed mismatch samples at tt (`make channel-samples`) no code centre
-is off by more than 1 LSB. The step on a short chain of cells reaches 8 +/- 0.5 ps at every corner and
-crossing (`make cell-chain`, `make crossings`), and the array bench puts T1 at 0.90, 0.93 and 0.83 LSB
-at tt, slow and fast at code 7 (`make array-corners`). These are schematic runs recorded in doc/design_notes.rst
-and doc/design_review.rst, with the cell's, the edge captures' and the rail's mismatch runs.
+(listed). The sweep gives an end-point INL with no mismatch of 0.05, 0.06 and 0.03 LSB, within the
+0.1 LSB of the mismatch budget, and the power bench 8.8 pC from the rail per conversion at tt. The
+array's own configuration (signoff/vernier_array.toml) passes DRC, LVS, extraction and its fault, and
+puts T1 on the array bench at 0.82, 0.85 and 0.78 LSB at tt, slow and fast at code 7.
+
+Runs on the schematic array, before it was drawn, are recorded in doc/design_notes.rst and
+doc/design_review.rst: over 30 fixed-seed mismatch samples at tt (`make channel-samples`) no code centre
+was off by more than 1 LSB, the step on a short chain of cells reached 8 +/- 0.5 ps at every corner and
+crossing (`make cell-chain`, `make crossings`), and the cell's, the edge captures' and the rail's
+mismatch runs. The design runs on one cell were not run again on the drawn cell.
 
 ## Pins
 
