@@ -1332,6 +1332,18 @@ schematic and the layout together:
      - 8.07
      - 8
 
+Configuration failures met on the way, with their fixes:
+
+- LVS of the drawn cell failed because the cell's schematic held its four cparasitic wire loads, which
+  signoff counts as ideal elements that cannot be drawn. The loads are gone from the schematic, since
+  the extraction now gives the wiring.
+- The array bench in signoff/vernier_array.toml stopped on an unknown edge_capture subcircuit, because
+  that configuration lists only the drawn cells. It now includes the edge capture and level shifter
+  netlists.
+- signoff refused mag_path under a single [[cell]] and found no vernier_cell for the array's schematic
+  once vernier_cell left the cell list. signoff/agrvernier.toml now gives the array its GDS and keeps
+  vernier_cell listed.
+
 At 4.3u the trim chooses code 11 at slow (8.31 ps) and code 3 at fast (7.95 ps), so every corner keeps
 codes to spare. The 4.3u devices reach 0.05 um from the nwell strip's tie rail in metal 1 (M1.b in the
 KLayout deck, 38 places), so the strip's top edge and every row above it moved up 0.2 um.

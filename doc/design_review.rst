@@ -239,7 +239,7 @@ it. A status of open means that the covering run does not exist yet or does not 
        an arbiter and 1.3 ps of input offset. End-point INL with no mismatch within 0.1 LSB at every
        corner.
      - cell mismatch run at ss/85 C; sweep bench prints the end-point INL (inl_lsb) at every corner
-     - end-point INL with no mismatch met after three attempts: 0.053, 0.086 and 0.057 LSB at tt, slow and fast with the 2.4u T1 load (sweep bench, schematic); random terms as CR1 to CR4 (cell_mismatch in signoff/pending); the inl row waits for the model
+     - end-point INL with no mismatch met after three attempts: 0.053, 0.086 and 0.057 LSB at tt, slow and fast on the schematic array with the 2.4u T1 load, and 0.047, 0.061 and 0.029 LSB on the extracted array with the 1.5u load (sweep bench, clean-clone CI of 2f96c6c); random terms as CR1 to CR4 (cell_mismatch in signoff/pending); the inl row waits for the model
    * - RB2
      - serious
      - Splitting a device into N instances averages the fixed L term but raises the fixed W term of each
