@@ -81,6 +81,7 @@ class Launch:
     difference_ps: np.ndarray     # stop tap minus start tap at cells 1..16: positive where start leads
     rail_v: float
     well_v: float
+    droop_v_per_ps: float         # rail fall from the start pin to the stop edge at cell 16
 
 
 @dataclass
@@ -183,9 +184,11 @@ class Channel:
         return re.search(rf"^\.subckt\s+{subcircuit}\b", self.corner.netlist, re.I | re.M) is not None
 
     def array_node(self, cell, node):
-        """An inner node of one of the array's cells. The array reaches the netlist only when it is
-        drawn, and the extracted array is flat, naming a cell's node cell_node."""
-        if self.defined("vernier_array"):
+        """An inner node of one of the array's cells. The extracted array is flat and names a cell's
+        node cell_node; the schematic array, whether the netlist brings it or a deck includes it,
+        instantiates vernier_cell and names it cell.node."""
+        body = re.search(r"^\.subckt\s+vernier_array\b(.*?)^\.ends", self.corner.netlist, re.I | re.M | re.S)
+        if body and not re.search(r"\svernier_cell\s*$", body.group(1), re.I | re.M):
             return f"xdut.xchan.xarray.{cell}_{node}"
         return f"xdut.xchan.xarray.{cell}.{node}"
 
@@ -366,12 +369,15 @@ class Channel:
         control.append(f"meas tran rail find v({self.rail}) at={run.start_ns}n")
         control.append(f"meas tran nwell find v(xdut.xchan.nwell) at={run.start_ns}n")
         control.append("let well = rail - nwell")
-        control += [ngspice.report("rail", None), ngspice.report("well", None)]
-        names += ["rail", "well"]
+        last = self.array_node(f"xcell{CELLS}", "stop_tap")
+        control.append(f"meas tran rail_end find v({self.rail}) when v({last})=0.5 rise=1 from={after}n")
+        control.append(f"let droop = (rail - rail_end)/((stop{CELLS} - start_pin)*1e12)")
+        control += [ngspice.report("rail", None), ngspice.report("well", None), ngspice.report("droop", None)]
+        names += ["rail", "well", "droop"]
         values = self.simulate(lambda **aid: self.deck(code, run, control, supply, **aid), names,
                                f"launch_code{code}")
         return Launch(values["pin"], np.array([values[f"d{k}"] for k in range(1, CELLS + 1)]),
-                      values["rail"], values["well"])
+                      values["rail"], values["well"], values["droop"])
 
     def step(self, code):
         """Mean step T16/16 at a bias code, from one launch at the nominal full scale.

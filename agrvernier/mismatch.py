@@ -20,6 +20,14 @@ def mismatch_header(header, seed):
     return header.rstrip() + "\n"
 
 
+def nominal_header(header):
+    """The corner's header with every MOS section back on its nominal model."""
+    header, count = MOS_SECTION.subn(lambda match: f"{match.group(1)}{match.group(2)}", header)
+    if count == 0:
+        raise SimulationError("no MOS corner section in the header")
+    return header
+
+
 def subcircuit(netlist, cell):
     """Start and end line index of one subcircuit in a netlist."""
     lines = netlist.splitlines()
@@ -68,6 +76,46 @@ def quiet(netlist, cell, keep):
         match = MOS_INSTANCE.match(lines[i])
         if match and match.group(1).upper() not in keep:
             lines[i] = f"{lines[i]} mm_ok=0"
+    return "\n".join(lines) + "\n"
+
+
+def _signature(line):
+    """What an instance is: model, gate, the drain and source as a pair, bulk, width and length."""
+    fields = line.split()
+    if len(fields) < 6:
+        raise SimulationError(f"a transistor line too short to read: {line}")
+    drain, gate, source, bulk, model = fields[1:6]
+    sizes = dict(re.findall(r"\b([wl])\s*=\s*(\S+)", line, re.IGNORECASE))
+    if set(sizes) != {"w", "l"}:
+        raise SimulationError(f"no w and l on: {line}")
+    return model.lower(), gate, frozenset((drain, source)), bulk, sizes["w"].lower(), sizes["l"].lower()
+
+
+def schematic_names(netlist, schematic, cell):
+    """The netlist with each transistor of the cell under the name of its schematic twin.
+
+    An extracted cell numbers its devices in drawing order; the twin is the schematic device with the
+    same model, gate, drain and source, bulk, width and length. Devices that agree in all of these are
+    interchangeable and take the twins' names in order. A device with no twin, or a twin left over,
+    is an error."""
+    twins = {}
+    lines, start, end = subcircuit(schematic, cell)
+    for line in lines[start + 1:end]:
+        match = MOS_INSTANCE.match(line)
+        if match:
+            twins.setdefault(_signature(line), []).append(match.group(1).upper())
+    lines, start, end = subcircuit(netlist, cell)
+    for i in range(start + 1, end):
+        match = MOS_INSTANCE.match(lines[i])
+        if not match:
+            continue
+        names = twins.get(_signature(lines[i]))
+        if not names:
+            raise SimulationError(f"{match.group(1)} has no twin in the schematic of {cell}")
+        lines[i] = names.pop(0) + lines[i][len(match.group(1)):]
+    left = sorted(name for names in twins.values() for name in names)
+    if left:
+        raise SimulationError(f"schematic transistors with no drawn twin: {', '.join(left)}")
     return "\n".join(lines) + "\n"
 
 

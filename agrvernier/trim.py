@@ -4,16 +4,24 @@ from .measure import MeasurementError, TARGET_STEP_PS
 
 CODES = 16
 
+# Fall of the step for one code of forward body bias: about 0.65 ps at tt on the extracted array
+# (array bench: 13.5, 8.8 and 3.4 ps at codes 0, 7 and 15). Only the first move uses it.
+SLOPE_PS = 0.65
+
 # A bracket of exactly the resolution can come out wider by a rounding error.
 ROUNDING = 1e-9
 
 
-def search(probe, target_ps=TARGET_STEP_PS, probes=4):
+def search(probe, target_ps=TARGET_STEP_PS, first=8, slope_ps=SLOPE_PS):
     """Bias code whose step lies nearest the target.
 
-    probe(code) returns the step in ps, which falls as the code (the forward body bias) rises.
-    Bisection finds the first code whose step is at or below the target; the nearer of it and the
-    code below is kept. A code not probed on the way is probed once more at the end.
+    probe(code) returns the step in ps, which falls as the code (the forward body bias) rises. The
+    search looks for the first code whose step is at or below the target, with below the largest
+    probed code above the target and above the smallest probed code at or below it. Each probe goes
+    to the code where a straight line meets the target: through the two probes that bracket it once
+    there are two, else from the nearest probe with the expected slope (or the slope of the last two
+    probes). The nearer of the first code at or below the target and the code below it is kept, a tie
+    going to the lower code. A code beyond both ends stops the search at that end.
     """
     seen = {}
 
@@ -25,16 +33,30 @@ def search(probe, target_ps=TARGET_STEP_PS, probes=4):
             seen[code] = value
         return seen[code]
 
-    low, high = 0, CODES
-    for _ in range(probes):
-        if low >= high:
-            break
-        middle = (low + high) // 2
-        if measured(middle) <= target_ps:
-            high = middle
+    below, above = -1, CODES          # codes known above the target, and at or below it
+    code = first
+    while above - below > 1:
+        step = measured(code)
+        if step > target_ps:
+            below = max(below, code)
         else:
-            low = middle + 1
-    candidates = [code for code in (low - 1, low) if 0 <= code < CODES]
+            above = min(above, code)
+        if above - below <= 1:
+            break
+        if below >= 0 and above < CODES:
+            slope = (seen[below] - seen[above]) / (above - below)
+            base = below
+        else:
+            base = below if below >= 0 else above
+            probed = sorted(seen)
+            slope = slope_ps
+            if len(probed) >= 2:
+                last, before = code, max(probed, key=lambda other: (other != code, -abs(other - code)))
+                rise = (seen[before] - seen[last]) / (last - before) if last != before else 0.0
+                slope = rise if rise > 0 else slope_ps
+        crossing = base + (seen[base] - target_ps) / max(slope, 1e-3)
+        code = min(above - 1, max(below + 1, int(np.ceil(crossing - 1e-9))))
+    candidates = [code for code in (above - 1, above) if 0 <= code < CODES]
     best = min(candidates, key=lambda code: abs(measured(code) - target_ps))
     return best, dict(sorted(seen.items()))
 

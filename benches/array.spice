@@ -1,4 +1,4 @@
-Vernier array conversion at code 7
+Vernier array conversion at bias code 7 (another with --at code=N)
 
 .include $ROOT/spice/vernier_array.spice
 
@@ -6,7 +6,9 @@ Vernier array conversion at code 7
 vvdd vdd 0 {vdd}
 vrail rail_source 0 1.0
 rrail rail_source vddl 1
-vwell well_source 0 0.814
+* the well of bias code N, as the well buffer sets it from the string (0.814 V at code 7)
+.param code=7
+vwell well_source 0 {1.0 - 0.065 - 0.01733*code}
 rwell well_source nwell 1k
 cwell nwell vddl 10p
 

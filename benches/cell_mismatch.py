@@ -8,9 +8,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from agrvernier import ngspice
 from agrvernier.mismatch import (check_groups, deviations, interpolated_code, mismatch_header, quiet, renamed,
-                                 shares, sigma, stage_pairs, tap_paths, transistors, trimmed_code)
+                                 schematic_names, shares, sigma, stage_pairs, tap_paths, transistors, trimmed_code)
 
 CELL = "vernier_cell"
+SCHEMATIC = Path(__file__).resolve().parent.parent / "build" / "xschem" / f"{CELL}.spice"
 SEEDS = range(1, 17)
 TARGET_STEP_PS = 8.0
 CHAIN_CELLS = 12
@@ -200,8 +201,13 @@ def main():
     header, netlist = ngspice.header_and_netlist()
     if os.environ.get("SIGNOFF_SEED"):
         raise ngspice.SimulationError("this bench draws its own seeds; run it with --samples 0")
+    # A drawn cell numbers its devices in drawing order; the groups name the schematic's devices.
+    drawn = "extracted by Magic" in netlist
+    if drawn:
+        netlist = schematic_names(netlist, SCHEMATIC.read_text(), CELL)
     names = transistors(netlist, CELL)
     check_groups(names, GROUPS)
+    print(f"cell = {'extracted' if drawn else 'schematic'}")
     runs = Runs(os.environ["SIGNOFF_DIR"], header, netlist, args.jobs)
     print(f"transistors = {len(names)}")
 

@@ -1373,3 +1373,131 @@ beside its 571 devices, and a sweep at tt took 1,194 s of CPU against 950 s on t
 the same 42 runs (`signoff sim signoff/agrvernier.toml sweep --corner tt`, cpu_s). Neither the wall time
 nor the CPU meets what CI aims at (ci_budget in signoff/pending).
 
+
+Extracted against schematic
+---------------------------
+
+The array bench takes a bias code (`--at code=N`, code 7 by default), so the step and T1 were run at
+codes 0, 7 and 15 on the extracted array (`signoff sim signoff/vernier_array.toml array --corner C --at
+code=0,7,15`) and on the schematic array (the same with `--schematic`). The cell's schematic carries no
+wire loads since the layout exists, so the difference is the extracted wiring (per line node in the
+table of the second cut above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, code
+     - step, extracted (ps)
+     - step, schematic (ps)
+     - T1, extracted (LSB)
+     - T1, schematic (LSB)
+   * - tt, 0
+     - 13.47
+     - 11.91
+     - 0.93
+     - 1.08
+   * - tt, 7
+     - 8.77
+     - 6.81
+     - 0.82
+     - 1.03
+   * - tt, 15
+     - 3.39
+     - 0.93
+     - 0.42
+     - 0.48
+   * - slow, 0
+     - 16.98
+     - 15.32
+     - 0.93
+     - 1.08
+   * - slow, 7
+     - 11.41
+     - 9.37
+     - 0.85
+     - 1.03
+   * - slow, 15
+     - 5.21
+     - 2.64
+     - 0.55
+     - 0.79
+   * - fast, 0
+     - 9.54
+     - 8.06
+     - 0.91
+     - 1.07
+   * - fast, 7
+     - 5.65
+     - 3.72
+     - 0.78
+     - 1.04
+   * - fast, 15
+     - 1.12
+     - -1.17
+     - -0.33
+     - not defined
+
+The wiring lengthens the step by 1.5 to 2.6 ps, more at high codes. Both lines carry about the same
+wiring (5.8 and 5.4 fF on f8 and s8), but it delays the slow stage more, whose pull-ups are the weaker.
+We did not split the rise with the code any further. The schematic array's step at fast and code 15 is negative, so it has no LSB. The trim keeps
+codes to spare at every corner on the extracted array (code 8 at tt, 11 at slow and 3 at fast).
+
+The cell chain (`signoff sim signoff/agrvernier.toml cell_chain --corner tt`) now simulates the
+extracted cell alone, whose own wiring stays inside it. It gives 13.59, 8.80 and 3.44 ps at codes 0, 7
+and 15 at tt, within 0.12 ps of the extracted array, so the wiring between cells adds little and a chain
+of the drawn cell stands for the array.
+
+The cell mismatch run (`make cell-mismatch`, 16 seeds, 192 stage pairs and tap paths and 256 arbiters at
+each point) simulates the extracted cell too. Its devices are numbered in drawing order there, so
+agrvernier/mismatch.py gives each extracted device the name of its schematic twin (the same model, gate,
+drain and source, bulk, width and length) before the device groups are read, and fails on a device with
+no twin. One sigma at the trimmed code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - stage pair (ps)
+     - tap path (ps)
+     - arbiter (ps)
+   * - tt, code 8, extracted cell
+     - 0.74
+     - 0.96
+     - 0.63
+   * - ss/85 C, code 10, extracted cell
+     - 0.90
+     - 1.17
+     - 0.78
+   * - budget at ss/85 C
+     - 0.7
+     - 0.4
+     - 0.4
+   * - tt, cell schematic with estimated wire loads and 4.1u pull-ups
+     - 0.90
+     - 1.22
+     - 0.65
+   * - ss/85 C, the same schematic
+     - 1.08
+     - 1.50
+     - 0.80
+
+The extracted cell's sigma are 10 to 20% below those of the earlier schematic, which had larger
+estimated wire loads on the line nodes and narrower slow pull-ups. None of the three meets its budget
+(cell_mismatch in signoff/pending).
+
+One full-scale launch of the whole channel at tt and code 8 (the launch deck of the trim run, run again
+alone with `ngspice -b` on one thread) takes 39.7 s of CPU on the extracted array against 30.8 s on the
+schematic array, 29% more.
+
+*CI cost, third attempt: the trim search.* The trim had bisected the 16 codes with a launch at each
+probe, four to five probes a corner, and the channel, sweep, supply_step, trim, model and power benches
+each trim for themselves. agrvernier/trim.py now starts at code 8 and moves along a straight line, with
+the expected 0.65 ps a code for the first move and the measured slope after that, and keeps the same
+answer as the bisection (the nearest of the first code at or below 8 ps and the one below it, a tie going
+to the lower). At tt on the extracted array it probes codes 8 and 7 and stops (`signoff sim
+signoff/agrvernier.toml trim --corner tt`, 5 ngspice runs, 71 s of CPU).
+
+*Array node names under `--schematic`.* agrvernier/channel.py named a cell's inner nodes as in the flat
+extracted array whenever the array was listed with a layout, so a `--schematic` run, which simulates
+the array's hierarchical schematic, failed on its first measure. The flat names are now used only when
+the array's subcircuit holds no vernier_cell instance.

@@ -348,6 +348,8 @@ pin vddl m1 [expr {$width / 2}] $vddl_rail 7
 pin nwell m1 [expr {$width / 2}] $tie_rail 8
 pin vss m1 [expr {$width / 2}] $vss_rail 9
 save vernier_cell
+# the cell alone, for the design runs on one cell
+gds write vernier_cell.gds
 
 # ARRAY
 set crossing 4.0

@@ -2,7 +2,7 @@ import pytest
 
 import numpy as np
 
-from agrvernier.channel import CELLS, STRING, edge_points, single, string_nodes
+from agrvernier.channel import CELLS, STRING, Channel, Corner, edge_points, single, string_nodes
 
 TAPS = [0.935 - 0.01733 * k for k in range(CELLS)]
 
@@ -60,3 +60,17 @@ def test_a_full_edge_keeps_its_rise_time():
 def test_edges_out_of_order_are_refused():
     with pytest.raises(ValueError):
         edge_points([(1.0, 1), (0.5, 0)])
+
+
+def test_array_node_names_a_flat_drawn_array_and_a_schematic_one(tmp_path):
+    cell = ".subckt vernier_cell fin fout sin sout q qb vddl nwell vss\n.ends\n"
+    drawn = cell + ("* vernier_array, extracted by Magic\n.subckt vernier_array sin fin vddl nwell vss\n"
+                    "X1 vddl xcell14_sm s14 nwell sg13_lv_pmos w=4.3u l=0.25u\n.ends\n")
+    schematic = cell + (".subckt vernier_array sin fin vddl nwell vss\n"
+                        "xcell1 f0 f1 s0 s1 q1 qb1 vddl nwell vss vernier_cell\n.ends\n")
+    for netlist, name in ((cell, "xdut.xchan.xarray.xcell3.fm"), (schematic, "xdut.xchan.xarray.xcell3.fm"),
+                          (drawn, "xdut.xchan.xarray.xcell3_fm")):
+        corner = Corner(1.2, 0.6, 1e-5, "* tt\n", netlist)
+        assert Channel(corner, tmp_path).array_node("xcell3", "fm") == name
+    assert not Channel(Corner(1.2, 0.6, 1e-5, "", ".subckt vernier_array_load a\n.ends\n"),
+                       tmp_path).defined("vernier_array")

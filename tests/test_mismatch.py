@@ -2,8 +2,9 @@ import math
 
 import pytest
 
-from agrvernier.mismatch import (check_groups, deviations, interpolated_code, mismatch_header, quiet, renamed,
-                                 shares, sigma, stage_pairs, tap_paths, transistors, trimmed_code)
+from agrvernier.mismatch import (check_groups, deviations, interpolated_code, mismatch_header, nominal_header, quiet,
+                                 renamed,
+                                 schematic_names, shares, sigma, stage_pairs, tap_paths, transistors, trimmed_code)
 from agrvernier.ngspice import SimulationError
 
 HEADER = """* tt
@@ -40,6 +41,15 @@ def test_mismatch_header_takes_the_mismatch_sections_and_the_seed():
 def test_mismatch_header_refuses_a_header_without_mos_models():
     with pytest.raises(SimulationError):
         mismatch_header(".lib /kit/models/cornerCAP.lib cap_typ\n", 1)
+
+
+def test_nominal_header_undoes_the_mismatch_sections():
+    header = nominal_header(mismatch_header(HEADER, 7))
+    assert "mos_tt_mismatch" not in header
+    assert "cornerMOSlv.lib mos_tt\n" in header and "cornerMOShv.lib mos_tt\n" in header
+    assert nominal_header(HEADER) == HEADER
+    with pytest.raises(SimulationError):
+        nominal_header(".lib /kit/models/cornerCAP.lib cap_typ\n")
 
 
 def test_transistors_and_quiet_touch_only_the_named_cell():
@@ -109,3 +119,33 @@ def test_interpolated_code_meets_the_target_on_a_straight_line():
     assert interpolated_code(7.0, 1.0, 8.0) == 0
     with pytest.raises(SimulationError):
         interpolated_code(5.0, 5.0, 8.0)
+
+
+EXTRACTED = """* cell, extracted by Magic
+.subckt cell fin fout vddl vss
+X0 vddl fm fout vddl sg13_lv_pmos ad=1p pd=2u as=1p ps=2u w=7.2u l=0.25u pre_layout=0
+X1 fm fin vss vss sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=4u l=0.13u pre_layout=0
+X2 fm fin vddl vddl sg13_lv_pmos ad=1p pd=2u as=1p ps=2u w=0.3u l=0.13u pre_layout=0
+C0 fout vss 2f
+.ends
+"""
+
+
+def test_schematic_names_find_each_drawn_twin():
+    named = schematic_names(EXTRACTED, NETLIST, "cell")
+    assert transistors(named, "cell") == ["XM3", "XM2", "XM1"]
+    assert "XM3 vddl fm fout vddl sg13_lv_pmos" in named and "C0 fout vss 2f" in named
+
+
+def test_schematic_names_refuse_a_device_of_another_size_or_net():
+    with pytest.raises(SimulationError, match="X1 has no twin"):
+        schematic_names(EXTRACTED.replace("w=4u", "w=8u"), NETLIST, "cell")
+    with pytest.raises(SimulationError, match="X0 has no twin"):
+        schematic_names(EXTRACTED.replace("vddl fm fout", "vddl fin fout"), NETLIST, "cell")
+
+
+def test_schematic_names_refuse_a_missing_device_or_a_garbled_line():
+    with pytest.raises(SimulationError, match="no drawn twin: XM1"):
+        schematic_names(EXTRACTED.replace("X2 fm fin vddl vddl sg13_lv_pmos", "* X2"), NETLIST, "cell")
+    with pytest.raises(SimulationError, match="no w and l"):
+        schematic_names(EXTRACTED.replace(" l=0.13u pre_layout=0\nX2", " pre_layout=0\nX2"), NETLIST, "cell")

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from agrvernier.measure import MeasurementError
@@ -18,7 +19,8 @@ def test_search_finds_the_code_nearest_eight_ps(at_zero, expected):
     probe, calls = linear_step(at_zero, 0.25)
     code, seen = search(probe)
     assert code == expected
-    assert len(calls) <= 5
+    assert len(calls) <= 3
+    assert len(set(calls)) == len(calls)
 
 
 def test_search_stops_at_the_end_codes_when_out_of_reach():
@@ -121,3 +123,35 @@ def test_bracket_refuses_bits_that_fall_as_the_interval_rises():
 def test_bracket_refuses_a_garbled_guess_or_resolution(guess, resolution):
     with pytest.raises(MeasurementError):
         bracket(ideal_converter([8.0] * 16), [1], {1: guess}, resolution, 0.4, budget=10)
+
+
+def nearest_by_hand(steps, target=8.0):
+    first = next((code for code, step in enumerate(steps) if step <= target), len(steps))
+    candidates = [code for code in (first - 1, first) if 0 <= code < len(steps)]
+    return min(candidates, key=lambda code: abs(steps[code] - target))
+
+
+@pytest.mark.parametrize("floor", [5.0, 5.5, 6.0, 6.5, 7.0, 7.5])
+@pytest.mark.parametrize("scale", [4.0, 6.0, 9.0, 14.0])
+def test_search_agrees_with_every_code_tried_on_a_curved_step(floor, scale):
+    """Steep at low codes and flat at high ones, as body bias gives."""
+    steps = [floor + scale * np.exp(-code / 7.0) for code in range(16)]
+    calls = []
+
+    def probe(code):
+        calls.append(code)
+        return steps[code]
+    code, seen = search(probe)
+    assert code == nearest_by_hand(steps)
+    assert len(calls) <= 5 and len(set(calls)) == len(calls)
+    assert seen == {code: steps[code] for code in calls}
+
+
+def test_search_takes_the_lower_code_on_a_tie():
+    steps = [8.5 if code <= 7 else 7.5 for code in range(16)]
+    assert search(lambda code: steps[code])[0] == 7
+
+
+def test_search_refuses_a_garbled_probe():
+    with pytest.raises(ValueError):
+        search(lambda code: "eight")
