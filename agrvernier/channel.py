@@ -81,7 +81,8 @@ class Launch:
     difference_ps: np.ndarray     # stop tap minus start tap at cells 1..16: positive where start leads
     rail_v: float
     well_v: float
-    droop_v_per_ps: float         # rail fall from the start pin to the stop edge at cell 16
+    lead_droop_v: float           # rail fall from the start pin to the start edge at cell 1's tap
+    droop_v_per_ps: float         # rail fall from there to the stop edge at cell 16's tap
 
 
 @dataclass
@@ -184,13 +185,7 @@ class Channel:
         return re.search(rf"^\.subckt\s+{subcircuit}\b", self.corner.netlist, re.I | re.M) is not None
 
     def array_node(self, cell, node):
-        """An inner node of one of the array's cells. The extracted array is flat and names a cell's
-        node cell_node; the schematic array, whether the netlist brings it or a deck includes it,
-        instantiates vernier_cell and names it cell.node."""
-        body = re.search(r"^\.subckt\s+vernier_array\b(.*?)^\.ends", self.corner.netlist, re.I | re.M | re.S)
-        if body and not re.search(r"\svernier_cell\s*$", body.group(1), re.I | re.M):
-            return f"xdut.xchan.xarray.{cell}_{node}"
-        return f"xdut.xchan.xarray.{cell}.{node}"
+        return "xdut.xchan." + array_node(self.corner.netlist, "xarray", cell, node)
 
     def nodesets(self, code, therm_high=False, whole=True):
         """Nodesets for the operating point, which otherwise can fall back to a transient one (up to
@@ -369,15 +364,18 @@ class Channel:
         control.append(f"meas tran rail find v({self.rail}) at={run.start_ns}n")
         control.append(f"meas tran nwell find v(xdut.xchan.nwell) at={run.start_ns}n")
         control.append("let well = rail - nwell")
+        first = self.array_node("xcell1", "start_tap")
         last = self.array_node(f"xcell{CELLS}", "stop_tap")
-        control.append(f"meas tran rail_end find v({self.rail}) when v({last})=0.5 rise=1 from={after}n")
-        control.append(f"let droop = (rail - rail_end)/((stop{CELLS} - start_pin)*1e12)")
-        control += [ngspice.report("rail", None), ngspice.report("well", None), ngspice.report("droop", None)]
-        names += ["rail", "well", "droop"]
+        control.append(f"meas tran rail_first find v({self.rail}) when v({first})=0.5 rise=1 from={after}n")
+        control.append(f"meas tran rail_last find v({self.rail}) when v({last})=0.5 rise=1 from={after}n")
+        control.append("let lead_droop = rail - rail_first")
+        control.append(f"let droop = (rail_first - rail_last)/((stop{CELLS} - start1)*1e12)")
+        control += [ngspice.report(name, None) for name in ("rail", "well", "lead_droop", "droop")]
+        names += ["rail", "well", "lead_droop", "droop"]
         values = self.simulate(lambda **aid: self.deck(code, run, control, supply, **aid), names,
                                f"launch_code{code}")
         return Launch(values["pin"], np.array([values[f"d{k}"] for k in range(1, CELLS + 1)]),
-                      values["rail"], values["well"], values["droop"])
+                      values["rail"], values["well"], values["lead_droop"], values["droop"])
 
     def step(self, code):
         """Mean step T16/16 at a bias code, from one launch at the nominal full scale.
@@ -433,6 +431,16 @@ class Channel:
             number, valid = sum(bits), True
         return Conversion(interval_ps, values["pin"], bits, number, valid,
                           values["rail_start"], values["rail_low"])
+
+
+def array_node(netlist, instance, cell, node):
+    """An inner node of one of the array's cells. The extracted array is flat and names a cell's
+    node cell_node; the schematic array, whether the netlist brings it or a deck includes it,
+    instantiates vernier_cell and names it cell.node."""
+    body = re.search(r"^\.subckt\s+vernier_array\b(.*?)^\.ends", netlist, re.I | re.M | re.S)
+    if body and not re.search(r"\svernier_cell\s*$", body.group(1), re.I | re.M):
+        return f"{instance}.{cell}_{node}"
+    return f"{instance}.{cell}.{node}"
 
 
 def string_nodes(code, taps, vdd):

@@ -1,0 +1,85 @@
+import numpy as np
+import pytest
+
+from agrvernier.blocks import (ARBITER_WINDOW_PS, arbiter_offset, arrival_names, centring_load, line_figures)
+from agrvernier.measure import MeasurementError
+
+CELLS = 8
+
+
+def arrivals(fast_ps=77.0, slow_ps=85.0, offset_ps=-12.0, tap_ps=12.0, slews=(0.015, 0.009)):
+    """Arrivals in seconds of straight lines: fast line from zero, slow line offset_ps behind it."""
+    values = {}
+    for k in range(CELLS + 1):
+        values[f"fast{k}"] = 1e-12 * (100.0 + k * fast_ps)
+        values[f"slow{k}"] = 1e-12 * (100.0 + offset_ps + k * slow_ps)
+        if k:
+            values[f"stop_tap{k}"] = values[f"fast{k}"] + 80e-12
+            values[f"start_tap{k}"] = values[f"slow{k}"] + 80e-12 + 1e-12 * tap_ps
+    values["slew_fast"], values["slew_slow"] = (1e12 * slew for slew in slews)
+    return values
+
+
+# LINE FIGURES
+def test_straight_lines_give_their_stages_offset_and_tap():
+    chain = line_figures(arrivals(), CELLS)
+    assert chain.fast_stage_ps == pytest.approx(77.0)
+    assert chain.slow_stage_ps == pytest.approx(85.0)
+    assert chain.step_ps == pytest.approx(8.0)
+    assert chain.offset_ps == pytest.approx(-12.0)
+    assert chain.tap_ps == pytest.approx(12.0)
+    assert chain.slew_fast_v_per_ps == pytest.approx(0.015)
+
+
+def test_a_doubled_step_and_a_swapped_tap_are_seen():
+    assert line_figures(arrivals(slow_ps=93.0), CELLS).step_ps == pytest.approx(16.0)
+    assert line_figures(arrivals(tap_ps=-12.0), CELLS).tap_ps == pytest.approx(-12.0)
+
+
+def test_swapped_lines_are_refused():
+    with pytest.raises(MeasurementError):
+        line_figures(arrivals(fast_ps=85.0, slow_ps=77.0), CELLS)
+
+
+def test_missing_or_garbled_arrivals_fail():
+    values = arrivals()
+    del values["start_tap3"]
+    with pytest.raises(MeasurementError):
+        line_figures(values, CELLS)
+    values = arrivals()
+    values["slow5"] = float("nan")
+    with pytest.raises(MeasurementError):
+        line_figures(values, CELLS)
+    with pytest.raises(MeasurementError):
+        line_figures(arrivals(slews=(0.015, -0.009)), CELLS)
+
+
+def test_arrival_names_cover_every_cell():
+    names = arrival_names(CELLS)
+    assert len(names) == 2 * (CELLS + 1) + 2 * CELLS + 2
+    assert "start_tap8" in names and "fast0" in names and "stop_tap0" not in names
+
+
+# ARBITER
+def test_arbiter_offset_is_the_lag_at_the_balance():
+    assert arbiter_offset({"balance": 3e-12, "lag": 0.4e-12}) == pytest.approx(0.4)
+    assert arbiter_offset({"balance": -3e-12, "lag": -0.4e-12}) == pytest.approx(-0.4)
+
+
+def test_arbiter_balance_at_the_window_edge_fails():
+    with pytest.raises(MeasurementError):
+        arbiter_offset({"balance": ARBITER_WINDOW_PS * 1e-12, "lag": 0.0})
+    with pytest.raises(MeasurementError):
+        arbiter_offset({"balance": 1e-12})
+    with pytest.raises(MeasurementError):
+        arbiter_offset({"balance": float("nan"), "lag": 0.0})
+
+
+# CENTRING LOAD
+def test_centring_load_is_read_from_the_array():
+    text = "* array\nxskew vss f0 vss vss sg13_lv_nmos w=1.5u l=0.25u ng=1 m=1\nxcell1 f0 f1\n"
+    assert centring_load(text) == "xskew 0 f0 0 0 sg13_lv_nmos w=1.5u l=0.25u ng=1 m=1"
+    with pytest.raises(MeasurementError):
+        centring_load("xcell1 f0 f1\n")
+    with pytest.raises(MeasurementError):
+        centring_load(text + text)
