@@ -210,9 +210,11 @@ def noise_deck(header, netlist, rail_v, well_v):
         held[(line, "first")] = (stage_input("hold_", line), stage_inner("hold_", line))
         held[(line, "second")] = (stage_inner("inner_", line), stage_output("inner_", line))
 
-    # The sparse solver is set because KLU breaks .noise.
+    # The sparse solver is set because KLU breaks .noise. At slow the sweep of the fast stage's second
+    # inverter stopped where the arbiter behind it flips (timestep too small); a 1 Tohm shunt on every
+    # node carries it through and adds no noise that counts.
     lines = ["Line stage output noise at half-rail bias", header, netlist,
-             ".option sparse", *supplies(rail_v, well_v), *chain("hold_"), *chain("inner_")]
+             ".option sparse rshunt=1e12", *supplies(rail_v, well_v), *chain("hold_"), *chain("inner_")]
     for (line, inverter), (node, _) in held.items():
         lines.append(f"v{line}_{inverter} {node} 0 dc 0 ac 1")
 

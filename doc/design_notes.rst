@@ -1501,3 +1501,124 @@ signoff/agrvernier.toml trim --corner tt`, 5 ngspice runs, 71 s of CPU).
 extracted array whenever the array was listed with a layout, so a `--schematic` run, which simulates
 the array's hierarchical schematic, failed on its first measure. The flat names are now used only when
 the array's subcircuit holds no vernier_cell instance.
+
+Model of errors and noise
+-------------------------
+
+agrvernier/model.py places the threshold of cell k at
+
+    T(k) = offset + sum over i = 1..k of (slow(i) - fast(i)) + tap(k) + arbiter(k)
+
+where slow(i) and fast(i) are stage i's delays on the rail of their own moment:
+
+    slow(i) = slow + a_slow * (dV - r * (i - 1/2) * slow)
+    fast(i) = fast + a_fast * (dV - r * (k * step + (i - 1/2) * fast))
+
+with a the stage delay's slope against the rail, dV the rail's fall before the start edge reaches
+cell 1 (plus any supply move), and r the rail's fall rate while the edges run. At threshold k the stop
+edge enters cell 1 about k steps after the start edge, so its stages run on a lower rail. A code is the
+number of thresholds an interval passes. Mismatch adds to each threshold the input offset (one draw for
+all cells), the sum of k stage-pair draws, and one tap and one arbiter draw of cell k, each from its own
+sigma and a fixed seed (2,000 arrays). The single-shot time error adds every stage's jitter in quadrature
+along both lines, the line-start cells' stages included, up to cell 16.
+
+The model bench (benches/model.py) takes every parameter from block runs at its own corner, on the rail
+and well bias that the channel starts a conversion from (one launch of the channel at the trimmed code):
+
+- stage delays, offset and tap paths from the drawn array behind the two edge captures, both pins
+  edging together on a flat rail (agrvernier/blocks.py);
+- the slope against the rail from a chain of eight drawn cells at the rail and 20 mV below it, with the
+  forward bias held, because the n-well follows the rail within a conversion (2.4 mV of bias lost in
+  27 mV of droop in a launch at tt);
+- the step one code either side from the same chain, as a difference;
+- the arbiter's offset as the stop tap's lag behind the start tap where one arbiter balances;
+- the rail's fall before cell 1 and its rate from cell 1's start tap to cell 16's stop tap, from the
+  channel's full-scale launch;
+- each stage's jitter from .noise (agrvernier/noise.py): each inverter of a stage biased at its own
+  half-rail point, its output noise integrated from 1 kHz to 2 THz and divided by the slew at the
+  half-rail crossing of a transient, the two inverters added in quadrature. ngspice's devices are
+  silent in a transient, so the figure is an estimate. Flicker noise makes most of the integral, so the
+  low end of the band sets it (3.0 to 3.2 mV an inverter from 1 Hz, 2.5 mV from 1 kHz).
+
+The transistors' codes come from the same bench's channel: the thresholds from a launch at zero and one
+at full scale, and a conversion at each of the 16 code centres, each of which confirms the threshold on
+either side of it.
+
+Parameters (`signoff sim signoff/agrvernier.toml model --corner C`, extracted array and cell):
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - tt
+     - slow
+     - fast
+   * - trim code (channel, model)
+     - 8, 8
+     - 11, 11
+     - 3, 3
+   * - rail at the start (V), forward bias (V)
+     - 1.0008, 0.2022
+     - 0.9915, 0.2549
+     - 1.0055, 0.1133
+   * - fast stage, slow stage (ps)
+     - 77.51, 85.50
+     - 85.55, 93.82
+     - 69.88, 77.69
+   * - offset, tap path, arbiter (ps)
+     - -12.61, 12.43, 0.40
+     - -15.99, 15.71, 0.41
+     - -8.78, 8.67, 0.36
+   * - slope against the rail, fast and slow (ps/V)
+     - -160.5, -173.5
+     - -222.9, -233.9
+     - -116.1, -130.2
+   * - rail fall before cell 1 (mV), rate (mV/ns)
+     - 4.2, 16.8
+     - 3.7, 13.0
+     - 4.7, 21.9
+   * - step one code below, at, above (ps)
+     - 8.66, 7.99, 7.33
+     - 9.07, 8.27, 7.48
+     - 8.36, 7.81, 7.26
+   * - stage jitter, fast and slow (ps rms)
+     - 0.20, 0.31
+     - 0.22, 0.31
+     - 0.18, 0.31
+   * - model against launch thresholds (ps)
+     - +0.65 to +1.37
+     - +0.87 to +1.21
+     - +0.09 to +1.26
+   * - agreement (LSB), jitter (LSB rms)
+     - 0, 0.196
+     - 0, 0.197
+     - 0, 0.190
+
+At tt the model's thresholds against the launch's, in ps: 8.25/7.47, 16.30/15.55, 24.33/23.65,
+32.37/31.72, 40.40/39.74, 48.43/47.72, 56.46/55.66, 64.49/63.53, 72.51/71.39, 80.53/79.31,
+88.54/87.25, 96.56/95.21, 104.57/103.20, 112.57/111.25, 120.58/119.30 and 128.58/127.27. The
+launch leaves out the arbiter's 0.40 ps, which the conversions include. Beyond it the model sits 0.3 ps
+high at the low codes and about 1 ps at the upper ones, 0.12 LSB at most. We did not trace that
+residue further.
+
+Attempts at the agreement row:
+
+- First attempt: offset, stage delays and tap path from the chain of eight cells, droop rate from the
+  start pin to cell 16. The model's thresholds sat 2.6 ps high at T1 and 4.6 ps at T16, and codes 12 to
+  15 came out one low at tt (agreement 1 LSB). A chain of cells lacks the array's line-start wiring,
+  which loads the stop line ahead of cell 1 (1.7 ps of T1 with the rail held), and the rail had
+  already fallen 4 mV when the start edge reached cell 1.
+- Second attempt, adopted: the array's own run for offset, stage delays and taps, and the rail's fall
+  split into the part before cell 1 and a rate after it. Agreement 0 LSB at every corner.
+
+Failures met on the way:
+
+- .noise with the whole stage biased from its input read 71 mV rms at fout (4.8 ps a fast stage), because
+  the first inverter's noise took the second's full DC gain, which an edge passing in tens of
+  picoseconds never sees. Each inverter is now biased on its own.
+- At slow the DC sweep of the fast stage's second inverter stopped with timestep too small where the
+  arbiter behind it flips. A 1 Tohm shunt on every node (rshunt) carries it through.
+- ngspice's control-block meas takes no deriv(); the slew is a vector made with let first.
+
+CPU of the model bench, one thread: 669, 726 and 471 s at tt, slow and fast, 31 CPU-minutes in all
+against 12 in the plan. The 16 conversions and the channel's trim take about three quarters of it.
