@@ -1,4 +1,3 @@
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -8,6 +7,7 @@ from agrvernier import ngspice
 from agrvernier.channel import array_node, edge_source
 from agrvernier.measure import MeasurementError, finite
 from agrvernier.model import Parameters
+from agrvernier.sigmas import centring_load
 
 ROOT = Path(__file__).resolve().parent.parent
 ARRAY = ROOT / "spice" / "vernier_array.spice"
@@ -46,14 +46,6 @@ class Chain:
 
 
 # CHAIN FROM THE PINS
-def centring_load(array_text):
-    """The array's T1 centring device on the stop line ahead of cell 1, as the array draws it."""
-    found = [line for line in array_text.splitlines() if re.match(r"^xskew\s", line, re.IGNORECASE)]
-    if len(found) != 1:
-        raise MeasurementError(f"{len(found)} centring devices in the array's netlist, one expected")
-    return re.sub(r"\bvss\b", "0", found[0])
-
-
 def pins(vdd, rail_v, well_v):
     """Rail, well and both pins edging together, through the two edge captures."""
     return ["* SUPPLIES",
@@ -115,7 +107,7 @@ def chain_deck(header, netlist, vdd, rail_v, well_v):
     lines += pins(vdd, rail_v, well_v)
     lines += [f"xlead1 start_line start_lead stop_line stop_lead qlead1 qblead1 vddl nwell 0 {CELL}",
               f"xlead2 stop_lead f0 start_lead s0 qlead2 qblead2 vddl nwell 0 {CELL}",
-              centring_load(ARRAY.read_text()),
+              centring_load(ARRAY.read_text(), "f0"),
               "",
               "* CHAIN"]
     for k in range(1, CHAIN_CELLS + 1):

@@ -46,8 +46,10 @@ ARBITER_STEP = "5p"                # against 2 ps, every balance moves by 0.23 p
 RISE_PS = 100.0
 SOURCE_OHMS = 50
 CLEAR_NS = 0.1
-PIN_NS = 0.4
-OFFSET_END_NS = 0.9
+# The pin edge comes 0.4 ns after clear has fallen, as in the channel's conversions. At 0.2 ns the
+# captures had not settled from reset at slow (ss, -40 C), which tripled the input offset's sigma.
+PIN_NS = 0.6
+OFFSET_END_NS = 1.1
 OFFSET_STEP = "5p"                 # against 2 ps, the sigma moves by 1%
 
 

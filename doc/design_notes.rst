@@ -1622,3 +1622,77 @@ Failures met on the way:
 
 CPU of the model bench, one thread: 669, 726 and 471 s at tt, slow and fast, 31 CPU-minutes in all
 against 12 in the plan. The 16 conversions and the channel's trim take about three quarters of it.
+
+INL over the model's mismatch set
+---------------------------------
+
+The model_mc bench (benches/model_mc.py) runs once for each signoff sample, whose seed draws the
+mismatch of its block runs (agrvernier/sigmas.py):
+
+- stage pairs and tap paths from nine chains of eight drawn cells side by side, each on its own rail,
+  with the sigma pooled about each position's mean (72 cells);
+- arbiter offsets from 64 arbiters, each loaded by a copy of the cell with mismatch off, bisected
+  together in one session about the nominal balance;
+- the input offset from 64 input paths (two edge captures, the two line-start cells, the centring
+  load and one cell), each on its own rail.
+
+The bias code comes from chains on an ideal rail, the rail, well bias and droop from one launch of the
+nominal channel at that code, and the nominal parameters from the same block runs as the model bench.
+2,000 model arrays (seed 2024) then give each code's end-point INL, with T0 = 0 and LSB = T16/16, and
+the row takes the largest |mean| + 3 sigma.
+
+Figures (`signoff sim signoff/agrvernier.toml model_mc --corner C`, three samples each, extracted cell):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - pair (ps)
+     - tap path (ps)
+     - arbiter (ps)
+     - input offset (ps)
+     - INL, no mismatch (LSB)
+     - INL at 3 sigma (LSB)
+   * - tt
+     - 0.66 to 0.80
+     - 1.00 to 1.14
+     - 0.57 to 0.62
+     - 1.38 to 1.49
+     - 0.027 to 0.028
+     - 0.77 to 0.89
+   * - slow
+     - 0.69 to 0.81
+     - 1.09 to 1.27
+     - 0.57 to 0.61
+     - 1.14 to 1.29
+     - 0.047 to 0.049
+     - 0.80 to 0.92
+   * - fast
+     - 0.63 to 0.79
+     - 0.95 to 1.04
+     - 0.56 to 0.62
+     - 1.05 to 1.17
+     - 0.021 to 0.024
+     - 0.71 to 0.83
+
+The tt and fast runs were made before the input-path timing below was corrected, the slow one after
+it. The worst code is threshold 7 at every corner, where the accumulated stage pairs and the tap path
+weigh most.
+
+Failures met on the way:
+
+- One long chain of 66 cells is not a set of equal cells: its tap path falls from 12.9 to 11.0 ps as the
+  start edge's lag grows, and its pairs shrink once the stop edge has left the chain, which would have
+  added about 15% to the tap sigma. Nine short chains side by side, pooled about each position's mean,
+  need no nominal run.
+- The arbiters' q is not settled at a short read time: moving the read from 0.8 to 1.4 ns moved the
+  nominal balance by 0.7 ps. The latch split nb - na is read at 0.5 ns, where it is straight in the
+  delay, and the balance is interpolated within the last step of a three-halving search.
+- With no nodesets a chain's operating point diverged, and with nodesets on every node the input-path
+  deck's took 42 s in place of 2 s. Only the latch nodes get nodesets now.
+- At slow (ss, -40 C, 1.08 V) the input offset's sigma first came out at 3.9 to 4.1 ps and the INL at
+  1.47 to 1.59 LSB. The input-path deck raised the pin edge 0.2 ns after clear had fallen, and at that
+  corner the edge captures had not settled from reset (with mismatch on the captures alone the offset
+  gave 3.95 ps, on the cells alone 1.19 ps). With the edge 0.4 ns after clear, as in the channel's
+  conversions, the same sample gives 1.29 ps, and the three samples 0.80 to 0.92 LSB. The capture bench, whose edge comes 0.7 ns after clear,
+  gives 0.41 ps a capture pair at that corner. The timing rule is in the README.

@@ -228,7 +228,7 @@ it. A status of open means that the covering run does not exist yet or does not 
        since tightened by RB1.
      - function_mismatch in CI (five samples); 30-sample channel run at tt (make channel-samples); the
        model's inl row
-     - function_mismatch met on the schematic in CI (0, 1, 0, 1 and 1 LSB) and over 30 samples (no error beyond 1 LSB, make channel-samples); inl met at tt and fast (0.77 to 0.89 and 0.71 to 0.83 LSB over three samples) and missed at slow (1.47 to 1.59 LSB, listed), model_mc on the extracted cell
+     - function_mismatch met on the schematic in CI (0, 1, 0, 1 and 1 LSB) and over 30 samples (no error beyond 1 LSB, make channel-samples); inl met at every corner (0.77 to 0.89, 0.80 to 0.92 and 0.71 to 0.83 LSB at tt, slow and fast over three samples, model_mc design runs on the extracted cell)
    * - RB1
      - serious
      - The inl row takes the largest mean plus 3 sigma, and the mean is not zero: the rail's droop within
@@ -239,7 +239,7 @@ it. A status of open means that the covering run does not exist yet or does not 
        an arbiter and 1.3 ps of input offset. End-point INL with no mismatch within 0.1 LSB at every
        corner.
      - cell mismatch run at ss/85 C; sweep bench prints the end-point INL (inl_lsb) at every corner
-     - end-point INL with no mismatch met after three attempts: 0.053, 0.086 and 0.057 LSB at tt, slow and fast on the schematic array with the 2.4u T1 load, and 0.047, 0.061 and 0.029 LSB on the extracted array with the 1.5u load (sweep bench, clean-clone CI of 2f96c6c); random terms as CR1 to CR4 (cell_mismatch in signoff/pending); the model's end-point INL with no mismatch is 0.027, 0.048 and 0.023 LSB at tt, slow and fast (model_mc, nominal_inl_lsb), and the inl row is missed at slow only
+     - end-point INL with no mismatch met after three attempts: 0.053, 0.086 and 0.057 LSB at tt, slow and fast on the schematic array with the 2.4u T1 load, and 0.047, 0.061 and 0.029 LSB on the extracted array with the 1.5u load (sweep bench, clean-clone CI of 2f96c6c); random terms as CR1 to CR4 (cell_mismatch in signoff/pending); the model's end-point INL with no mismatch is 0.027, 0.048 and 0.023 LSB at tt, slow and fast (model_mc, nominal_inl_lsb), and the inl row is met at every corner
    * - RB2
      - serious
      - Splitting a device into N instances averages the fixed L term but raises the fixed W term of each

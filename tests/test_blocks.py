@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from agrvernier.blocks import (ARBITER_WINDOW_PS, arbiter_offset, arrival_names, centring_load, line_figures)
+from agrvernier.blocks import ARBITER_WINDOW_PS, arbiter_offset, arrival_names, line_figures
 from agrvernier.measure import MeasurementError
 
 CELLS = 8
@@ -73,13 +73,3 @@ def test_arbiter_balance_at_the_window_edge_fails():
         arbiter_offset({"balance": 1e-12})
     with pytest.raises(MeasurementError):
         arbiter_offset({"balance": float("nan"), "lag": 0.0})
-
-
-# CENTRING LOAD
-def test_centring_load_is_read_from_the_array():
-    text = "* array\nxskew vss f0 vss vss sg13_lv_nmos w=1.5u l=0.25u ng=1 m=1\nxcell1 f0 f1\n"
-    assert centring_load(text) == "xskew 0 f0 0 0 sg13_lv_nmos w=1.5u l=0.25u ng=1 m=1"
-    with pytest.raises(MeasurementError):
-        centring_load("xcell1 f0 f1\n")
-    with pytest.raises(MeasurementError):
-        centring_load(text + text)

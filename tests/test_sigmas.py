@@ -196,7 +196,7 @@ def test_input_path_wiring_follows_the_array():
     assert "xlead2_2 stop_lead2 f0_2 start_lead2 s0_2 " in deck
     assert "xcell2 f0_2 f1_2 s0_2 s1_2 " in deck
     assert "meas tran start_line2 when v(s0_2)=0.5000 rise=1" in deck
-    assert "pwl(0 0 0.4000n 0 0.5000n 1.2000)" in deck
+    assert "pwl(0 0 0.6000n 0 0.7000n 1.2000)" in deck
 
 
 def test_chain_and_arbiter_decks_hold_every_instance():

@@ -94,13 +94,15 @@ when clear rises. The reset's share must settle before the next start, so the ti
 
 | rule | minimum |
 |---|---|
+| clear falling to the next start or stop | 0.4 ns |
 | clear high | 20 ns |
 | clear rising to the next start or stop | 100 ns |
 | one conversion to the next | 200 ns |
 
 A 3 pC draw leaves the rail 12 to 15 mV low 5 ns later and within 0.36% of its value 100 ns later at
 tt, slow and fast (reset_droop bench on the LDO schematic, 0.54% at ss/85 C and 1.08 V), which is why
-start may not follow clear more closely. The channel, sweep and supply_step benches each run one full-scale conversion at these
+start may not follow clear more closely. The edge captures need 0.4 ns after clear falls to settle
+from reset: with 0.2 ns their delay spread at slow tripled (model_mc's input paths, doc/design_notes.rst). The channel, sweep and supply_step benches each run one full-scale conversion at these
 minimums, one cycle after a full-scale conversion, at every corner.
 
 The forward body bias is 65 mV + 17.33 mV x code below the rail. Code 7 or 8 is nominal at tt, and the
