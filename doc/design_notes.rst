@@ -1696,3 +1696,15 @@ Failures met on the way:
   gave 3.95 ps, on the cells alone 1.19 ps). With the edge 0.4 ns after clear, as in the channel's
   conversions, the same sample gives 1.29 ps, and the three samples 0.80 to 0.92 LSB. The capture bench, whose edge comes 0.7 ns after clear,
   gives 0.41 ps a capture pair at that corner. The timing rule is in the README.
+
+CI with the model
+-----------------
+
+The clean-clone CI of b26bc2d (`bash .ci/run`, eight cores, empty HOME) passed (agrvernier SIGNOFF OPEN
+with 18 of 22 row items met and only the logic rows open, faults 2 of 2, vernier_array SIGNOFF PASS)
+in 59.4 minutes of wall time and 379.8 CPU-minutes (user time), against 40.3 minutes and 279 for
+974ead8. The command benches' own CPU (cpu_s), in CPU-minutes: channel 83.0, supply_step 73.7, sweep
+56.7, model_mc 56.5, model 34.1 and trim 6.0. The model's two benches take 90.6 against the plan's 30,
+and the inl fault, which reruns model_mc's nine runs, took most of the 14.5 minutes of the faults
+check. The trim bench took 6.0 CPU-minutes with the straight-line search. Neither the wall time nor
+the CPU meets what CI aims at (ci_budget in signoff/pending).

@@ -21,24 +21,25 @@ forward body bias that this gives trims the step at each corner.
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone of commit 2f96c6c (`make test`, which runs `signoff run
+Figures from `bash .ci/run` on a clean clone of commit b26bc2d (`make test`, which runs `signoff run
 signoff/agrvernier.toml` and `signoff run signoff/vernier_array.toml`). Where a row is judged at
 several loads or codes, or over mismatch samples, the worst of them is given. The array is drawn, and
 every transistor row simulates its extracted netlist (capacitance only); the other blocks are
-schematics with estimated wire loads. Rows without a bench stand in signoff/pending with
+schematics with estimated wire loads. The model's rows take their parameters from runs of the drawn
+array and cell and of the edge-capture schematic at each corner (doc/design_notes.rst). Rows without a bench stand in signoff/pending with
 their reason.
 
 | row | limit | tt | slow | fast | source | bench |
 |---|---|---|---|---|---|---|
 | step | 6.5 to 9.5 ps after trim | 7.95 ps | 8.17 ps | 7.86 ps | extracted array | trim |
 | dnl | at most 0.6 LSB | 0.04 LSB | 0.05 LSB | 0.03 LSB | extracted array | sweep |
-| inl | at most 1 LSB at 3 sigma | pending | pending | pending | model (not built) | |
+| inl | at most 1 LSB at 3 sigma | 0.87 LSB | 0.92 LSB | 0.82 LSB | model, sigma from the extracted cell | model_mc |
 | code_error | at most 0.5 LSB | 0.02 LSB | 0.09 LSB | 0.08 LSB | extracted array | supply_step |
 | code_error_direct (stretch) | recorded | 0.95 LSB | 3.37 LSB | 2.27 LSB | extracted array | supply_step |
 | psrr | at least 20 dB at 10 MHz | 43.2 dB | 34.0 dB | 47.4 dB | schematic | psrr |
 | ldo_pm | at least 45 deg | 69.9 deg | 68.5 deg | 72.1 deg | schematic | ldo_ac |
 | supply_current | at most 80 uA | 48.7 uA | | | extracted array | power |
-| noise (stretch) | at most 0.5 LSB rms | pending | pending | pending | model (not built) | |
+| noise (stretch) | at most 0.5 LSB rms | 0.196 LSB | 0.197 LSB | 0.190 LSB | model, estimate from .noise of the extracted cell | model |
 | function_tt | no wrong code at tt | 0 | | | extracted array | channel |
 | function | no wrong code | 0 | 0 | 0 | extracted array | channel |
 | function_mismatch | at most 1 LSB over 5 samples | 1 LSB (samples 0, 1, 0, 1, 1) | | | extracted array | channel |
@@ -49,7 +50,7 @@ their reason.
 | startup | at most 10 us | 2.44 us | 2.70 us | 2.15 us | extracted array | startup |
 | rail | 0.97 to 1.03 V | 1.001 V | 0.992 V | 1.006 V | extracted array | startup |
 | startup_fbb | at most 350 mV | 321.4 mV | 322.2 mV | 318.9 mV | extracted array | startup |
-| model_agreement | at most 0.5 LSB | pending | pending | pending | model (not built) | |
+| model_agreement | at most 0.5 LSB | 0 LSB | 0 LSB | 0 LSB | model against the extracted array | model |
 | logic_bench, logic_reset, logic_route, logic_slack | none failing, no negative slack | pending | | | RTL and flow (not built) | |
 
 The trim search sets the bias code to 8 at tt, 11 at slow and 3 at fast. The channel bench also gives
