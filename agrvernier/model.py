@@ -4,7 +4,7 @@ from dataclasses import asdict, dataclass, field
 import numpy as np
 
 CELLS = 16
-LEAD_CELLS = 2
+LINE_START_CELLS = 2
 MODEL_SEED = 2024
 ARRAYS = 2000
 
@@ -140,7 +140,7 @@ def inl_3sigma(threshold_rows):
 
 # NOISE
 def jitter_ps(parameters, cell=CELLS):
-    """Single-shot rms time error at a deciding cell: every stage of both lines, the lead cells' too."""
+    """Single-shot rms time error at a deciding cell: every stage of both lines, the line-start cells' too."""
     p = parameters
-    stages = cell + LEAD_CELLS
+    stages = cell + LINE_START_CELLS
     return math.sqrt(stages * (p.fast_jitter_ps ** 2 + p.slow_jitter_ps ** 2))

@@ -1529,7 +1529,8 @@ and well bias that the channel starts a conversion from (one launch of the chann
   edging together on a flat rail (agrvernier/blocks.py);
 - the slope against the rail from a chain of eight drawn cells at the rail and 20 mV below it, with the
   forward bias held, because the n-well follows the rail within a conversion (2.4 mV of bias lost in
-  27 mV of droop in a launch at tt);
+  27 mV of droop in the model bench's zero-interval launch at tt, run again alone with the rail and
+  n-well probed every 0.2 ns);
 - the step one code either side from the same chain, as a difference;
 - the arbiter's offset as the stop tap's lag behind the start tap where one arbiter balances;
 - the rail's fall before cell 1 and its rate from cell 1's start tap to cell 16's stop tap, from the
@@ -1641,7 +1642,7 @@ nominal channel at that code, and the nominal parameters from the same block run
 2,000 model arrays (seed 2024) then give each code's end-point INL, with T0 = 0 and LSB = T16/16, and
 the row takes the largest |mean| + 3 sigma.
 
-Figures (`signoff sim signoff/agrvernier.toml model_mc --corner C`, three samples each, extracted cell):
+Figures of the clean-clone CI of b26bc2d (model_mc, three samples at each corner, extracted cell):
 
 .. list-table::
    :header-rows: 1
@@ -1657,9 +1658,9 @@ Figures (`signoff sim signoff/agrvernier.toml model_mc --corner C`, three sample
      - 0.66 to 0.80
      - 1.00 to 1.14
      - 0.57 to 0.62
-     - 1.38 to 1.49
+     - 1.02 to 1.16
      - 0.027 to 0.028
-     - 0.77 to 0.89
+     - 0.75 to 0.87
    * - slow
      - 0.69 to 0.81
      - 1.09 to 1.27
@@ -1671,12 +1672,11 @@ Figures (`signoff sim signoff/agrvernier.toml model_mc --corner C`, three sample
      - 0.63 to 0.79
      - 0.95 to 1.04
      - 0.56 to 0.62
-     - 1.05 to 1.17
+     - 0.99 to 1.08
      - 0.021 to 0.024
-     - 0.71 to 0.83
+     - 0.70 to 0.82
 
-The tt and fast runs were made before the input-path timing below was corrected, the slow one after
-it. The worst code is threshold 7 at every corner, where the accumulated stage pairs and the tap path
+The worst code is threshold 7 in every sample, where the accumulated stage pairs and the tap path
 weigh most.
 
 Failures met on the way:

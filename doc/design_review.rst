@@ -228,7 +228,7 @@ it. A status of open means that the covering run does not exist yet or does not 
        since tightened by RB1.
      - function_mismatch in CI (five samples); 30-sample channel run at tt (make channel-samples); the
        model's inl row
-     - function_mismatch met on the schematic in CI (0, 1, 0, 1 and 1 LSB) and over 30 samples (no error beyond 1 LSB, make channel-samples); inl met at every corner (0.77 to 0.89, 0.80 to 0.92 and 0.71 to 0.83 LSB at tt, slow and fast over three samples, model_mc design runs on the extracted cell)
+     - function_mismatch met on the schematic in CI (0, 1, 0, 1 and 1 LSB) and over 30 samples (no error beyond 1 LSB, make channel-samples); inl met at every corner (0.75 to 0.87, 0.80 to 0.92 and 0.70 to 0.82 LSB at tt, slow and fast over three samples, model_mc on the extracted cell, clean-clone CI of b26bc2d)
    * - RB1
      - serious
      - The inl row takes the largest mean plus 3 sigma, and the mean is not zero: the rail's droop within
