@@ -20,10 +20,10 @@ ARBITERS = 16
 # DEVICE GROUPS
 GROUPS = {
     "first": ["XM2", "XM10"],
-    "pullup": ["XM3", "XM29", "XM11", "XM30"],
+    "pullup": ["XM3", "XM29", "XM31", "XM11", "XM30", "XM32"],
     "reset": ["XM1", "XM4", "XM9", "XM12"],
-    "tap_first": ["XM5", "XM6", "XM13", "XM14"],
-    "tap_second": ["XM7", "XM8", "XM15", "XM16"],
+    "tap_first": ["XM5", "XM6", "XM33", "XM34", "XM13", "XM14", "XM37", "XM38"],
+    "tap_second": ["XM7", "XM35", "XM36", "XM8", "XM15", "XM39", "XM40", "XM16"],
     "arbiter": ["XM17", "XM18", "XM19", "XM20", "XM21", "XM22", "XM23", "XM24",
                 "XM25", "XM26", "XM27", "XM28"],
 }
