@@ -131,8 +131,12 @@ and one conversion sweep at typical, which trims the channel and prints the code
 centres (`code_at_0` to `code_at_15`) as the encoder gives it, runs with
 
 ```
-python3 -m pip install numpy && make codes
+python3 -m venv build/venv && build/venv/bin/pip install numpy pytest
+PATH="$PWD/build/venv/bin:$PATH" make codes
 ```
+
+The packages go into a virtual environment because a distribution's own python3 refuses a system-wide
+pip install. `.ci/run` makes the same environment.
 
 Design runs outside CI:
 
