@@ -4,6 +4,13 @@ drc off
 file mkdir build/layout
 cd build/layout
 
+# PULL-UPS
+# The line stages' pull-ups set the step and are re-centred after each extraction. The nwell strip
+# leaves room for slow pull-ups up to 3.5u, and the vddl PMOS row for two stacked fast ones up to 7u.
+set slow_pullup 2.9     ;# XM11, XM30, XM32
+set fast_pullup 6.0     ;# XM3, XM29, XM31
+if {$slow_pullup > 3.5 || $fast_pullup > 7.0} {error "pull-ups wider than their rows"}
+
 # ROWS
 # From the bottom: the nwell strip with the slow stage's PMOS facing up, the lower channel with the vss
 # rail, the NMOS row, the upper channel and the vddl PMOS row facing down. The slow line runs in the
@@ -12,16 +19,17 @@ cd build/layout
 set pitch 1.2
 set axis_gap 0.2    ;# the two arbiter halves face each other with their gate vias
 set first 0.7
+set split 0.36      ;# between stacked devices, whose gate ends just meet
 set width [expr {$first + 13 * $pitch + $axis_gap + 1.4}]
 set strap_x [expr {$width - 0.3}]
 set tie_rail 0.45
 set low_rail 1.05
-set stop 5.8
-set vss_rail 6.7
-set nbot 7.55
+set stop [expr {$low_rail + 0.45 + 3.5}]    ;# slow pull-ups up to 3.5u
+set vss_rail [expr {$stop + 0.9}]
+set nbot [expr {$stop + 1.75}]
 set ntop [expr {$nbot + 10.0}]
 set pbottom [expr {$ntop + 1.3}]
-set vddl_rail [expr {$pbottom + 12.6}]
+set vddl_rail [expr {$pbottom + max(3 * 4.0 + 2 * $split, 2 * 7.0 + $split) + 0.6}]
 set height [expr {$vddl_rail + 0.4}]
 
 # The two lines' tracks are in metal 5, the others in metal 3. The inner nodes of the buffers and the
@@ -91,12 +99,15 @@ proc rails {x1 x2} {
 # Bands n (NMOS facing up), f (NMOS facing down), s (PMOS in the nwell strip, facing up) and p (PMOS in
 # the vddl well, facing down). A device faces the channel it is wired from. A mirrored device has its
 # drain on the right and its gate via and source on the left.
+# A group of parallel devices is stacked away from the channel, each on a diffusion of its own. Their
+# gates run on as one poly line and their sources and drains join in metal 1 across the gaps, so the
+# group is wired as one device while each of them draws its own mismatch.
 # Gates are wired in metal 2 and the drains on the two lines in metal 5. The fast stage's inner node
 # uses metal 4, so that it does not run beside the fast line's gate line in the same metal. The other
 # drains stay in metal 2, under the lines' tracks.
 set devices 0
-proc mos {band x0 w l mirror {drain 1} {both 0} {to_rail 1} {gate_via 1} {top m4}} {
-    global ntop nbot stop pbottom devices vss_rail vddl_rail low_rail
+proc mos {band x0 w l mirror {drain 1} {both 0} {to_rail 1} {gate_via 1} {top m4} {stack 1}} {
+    global ntop nbot stop pbottom devices vss_rail vddl_rail low_rail split
     set side [expr {$mirror ? -1 : 1}]
     set hx [expr {$l / 2.0 + 0.34}]
     set contact [expr {$l / 2.0 + 0.19}]
@@ -106,33 +117,49 @@ proc mos {band x0 w l mirror {drain 1} {both 0} {to_rail 1} {gate_via 1} {top m4
         s {set edge $stop; set out 1; set type sg13_lv_pmos; set rail $low_rail}
         p {set edge $pbottom; set out -1; set type sg13_lv_pmos; set rail $vddl_rail}
     }
-    if {$type eq "sg13_lv_nmos"} {
-        set size [list [expr {2 * $hx}] [expr {$w + ($both ? 0.74 : 0.55)}]]
-        set below [expr {$out > 0 ? ($both ? 0.37 : 0.18) : 0.37}]
-    } else {
-        set size [list [expr {2 * $hx + 0.62}] [expr {$w + 0.68}]]
-        set below [expr {$out > 0 ? 0.31 : 0.37}]
+    set length [expr {$stack * $w + ($stack - 1) * $split}]
+
+    # Stacked devices
+    # Only the device at the channel has its gate contact there, and only the last one its far contact.
+    for {set k 0} {$k < $stack} {incr k} {
+        set near [expr {$edge - $out * $k * ($w + $split)}]
+        set far [expr {$near - $out * $w}]
+        set channel_contact [expr {$k == 0}]
+        set far_contact [expr {$both && $k == $stack - 1}]
+        set topc [expr {$out > 0 ? $channel_contact : $far_contact}]
+        set botc [expr {$out > 0 ? $far_contact : $channel_contact}]
+        if {$type eq "sg13_lv_nmos"} {
+            set size [list [expr {2 * $hx}] [expr {$w + ($topc ? 0.37 : 0.18) + ($botc ? 0.37 : 0.18)}]]
+            set below [expr {$botc ? 0.37 : 0.18}]
+        } else {
+            set size [list [expr {2 * $hx + 0.62}] [expr {$w + ($topc ? 0.37 : 0.31) + ($botc ? 0.37 : 0.31)}]]
+            set below [expr {$botc ? 0.37 : 0.31}]
+        }
+        set bottom [expr {min($near, $far) - $below}]
+        set name dev[incr devices]
+        set left [format %.3fum [expr {$x0 - [lindex $size 0] / 2.0}]]
+        box $left [format %.3fum $bottom] $left [format %.3fum $bottom]
+        magic::gencell sg13g2::$type $name w $w l $l nf 1 m 1 topc $topc botc $botc \
+            viasrc 0 viadrn 0 viagate 0 doports 0 guard 0
+        select cell $name
+        set drawn [box values]
+        set drawn [list [expr {[lindex $drawn 2] - [lindex $drawn 0]}] [expr {[lindex $drawn 3] - [lindex $drawn 1]}]]
+        foreach a $drawn b $size {
+            if {abs($a - $b) > 0.001} {error "$name: $type w=$w l=$l drawn $drawn, expected $size"}
+        }
+        flatten -doinplace
+        select clear
+        if {$k > 0} {
+            foreach x [list [expr {$x0 - $contact}] [expr {$x0 + $contact}]] {
+                rect m1 [expr {$x - 0.13}] [expr {$near + $out * ($split + 0.2)}] [expr {$x + 0.13}] [expr {$near - $out * 0.2}]
+            }
+        }
     }
-    set options [list topc [expr {$out > 0 || $both}] botc [expr {$out < 0 || $both}]]
-    set bottom [expr {($out > 0 ? $edge - $w : $edge) - $below}]
-    set name dev[incr devices]
-    set left [format %.3fum [expr {$x0 - [lindex $size 0] / 2.0}]]
-    box $left [format %.3fum $bottom] $left [format %.3fum $bottom]
-    magic::gencell sg13g2::$type $name w $w l $l nf 1 m 1 {*}$options \
-        viasrc 0 viadrn 0 viagate 0 doports 0 guard 0
-    select cell $name
-    set drawn [box values]
-    set drawn [list [expr {[lindex $drawn 2] - [lindex $drawn 0]}] [expr {[lindex $drawn 3] - [lindex $drawn 1]}]]
-    foreach a $drawn b $size {
-        if {abs($a - $b) > 0.001} {error "$name: $type w=$w l=$l drawn $drawn, expected $size"}
-    }
-    flatten -doinplace
-    select clear
 
     # Gate contact out to a via on the source side (gate_via 2: the far contact only)
     set ends {}
     if {$gate_via == 1} {lappend ends $edge $out}
-    if {$both && $gate_via} {lappend ends [expr {$edge - $out * $w}] [expr {-$out}]}
+    if {$both && $gate_via} {lappend ends [expr {$edge - $out * $length}] [expr {-$out}]}
     foreach {e o} $ends {
         rect m1 [expr {$x0 - $side * 0.13}] [expr {$e + $o * 0.14}] [expr {$x0 + $side * 0.51}] [expr {$e + $o * 0.47}]
         via via1 m1 m2 [expr {$x0 + $side * 0.36}] [expr {$e + $o * 0.32}]
@@ -157,7 +184,7 @@ proc mos {band x0 w l mirror {drain 1} {both 0} {to_rail 1} {gate_via 1} {top m4
     }
     if {$rail ne "" && !$both && $to_rail} {
         set xs [expr {$x0 + $side * $contact}]
-        rect m1 [expr {$xs - 0.13}] [expr {$edge - $out * ($w - 0.07)}] [expr {$xs + 0.13}] $rail
+        rect m1 [expr {$xs - 0.13}] [expr {$edge - $out * ($length - 0.07)}] [expr {$xs + 0.13}] $rail
     }
 }
 
@@ -184,31 +211,32 @@ cellname create vernier_cell
 load vernier_cell
 rails 0 $width
 
-# Columns 0-1 carry the fast stage, 2-4 the slow stage below the row (column 2 also holds the fast
-# stage's second output PMOS above it), 4-5 the fast tap buffer, 6-8 arbiter half B, 9-11 its mirror
-# image A, and 12-13 the slow tap buffer.
-# band  column  w  l  mirrored  drain-via  both-gate-contacts  source-to-rail  gate-via
-set rows {
-    n 0 10 0.25 1 1 0 1 1   p 0 0.3 0.13 1 1 0 1 1
-    n 1 0.3 0.13 1 1 0 0 0   p 1 9 0.25 1 1 0 1 1
-    p 2 9 0.25 0 1 0 1 0   f 2 10 0.25 1 1 0 1 1   s 2 0.3 0.13 1 1 0 1 1
-    f 3 0.3 0.13 1 1 0 1 1   s 3 4.3 0.25 1 1 0 1 1
-    s 4 4.3 0.25 0 1 0 1 0   n 4 6 0.25 1 1 0 1 1   p 4 0.5 0.25 1 1 0 1 1
-    n 5 0.5 0.25 1 1 0 1 0   p 5 12 0.25 1 1 0 1 1
-    n 6 6 0.25 1 1 0 0 0   p 6 3 0.25 1 1 0 1 1
-    n 7 6 0.25 0 0 0 1 0   p 7 3 0.25 0 1 0 1 1
-    n 8 0.3 0.13 0 1 0 1 0   p 8 0.6 0.13 0 1 0 1 1
-    n 9 0.3 0.13 1 1 0 1 0   p 9 0.6 0.13 1 1 0 1 1
-    n 10 6 0.25 1 0 0 1 0   p 10 3 0.25 1 1 0 1 1
-    n 11 6 0.25 0 1 0 0 0   p 11 3 0.25 0 1 0 1 1
-    n 12 0.5 0.25 0 1 0 1 0   p 12 12 0.25 0 1 0 1 1
-    n 13 6 0.25 1 1 1 1 2   p 13 0.5 0.25 1 1 0 1 0
-}
-set line_drains {n1 p1 p2 f3 s3 s4}
+# Columns 0-2 carry the fast stage, with one pull-up in column 1 and two stacked in column 2, and 2-5
+# the slow stage below the row, with its three pull-ups side by side in columns 3-5. Columns 4-5 hold
+# the fast tap buffer, 6-8 arbiter half B, 9-11 its mirror image A, and 12-13 the slow tap buffer. Each
+# tap buffer's first NMOS and its PMOS are groups of three stacked devices.
+# band  column  w  l  mirrored  drain-via  both-gate-contacts  source-to-rail  gate-via  stacked
+set rows [subst {
+    n 0 10 0.25 1 1 0 1 1 1   p 0 0.3 0.13 1 1 0 1 1 1
+    n 1 0.3 0.13 1 1 0 0 0 1   p 1 $fast_pullup 0.25 1 1 0 1 1 1
+    p 2 $fast_pullup 0.25 0 1 0 1 0 2   f 2 10 0.25 1 1 0 1 1 1   s 2 0.3 0.13 1 1 0 1 1 1
+    f 3 0.3 0.13 1 1 0 1 1 1   s 3 $slow_pullup 0.25 1 1 0 1 1 1
+    s 4 $slow_pullup 0.25 0 1 0 1 0 1   n 4 2 0.25 1 1 0 1 1 3   p 4 0.5 0.25 1 1 0 1 1 1
+    s 5 $slow_pullup 0.25 1 1 0 1 0 1   n 5 0.5 0.25 1 1 0 1 0 1   p 5 4 0.25 1 1 0 1 1 3
+    n 6 6 0.25 1 1 0 0 0 1   p 6 3 0.25 1 1 0 1 1 1
+    n 7 6 0.25 0 0 0 1 0 1   p 7 3 0.25 0 1 0 1 1 1
+    n 8 0.3 0.13 0 1 0 1 0 1   p 8 0.6 0.13 0 1 0 1 1 1
+    n 9 0.3 0.13 1 1 0 1 0 1   p 9 0.6 0.13 1 1 0 1 1 1
+    n 10 6 0.25 1 0 0 1 0 1   p 10 3 0.25 1 1 0 1 1 1
+    n 11 6 0.25 0 1 0 0 0 1   p 11 3 0.25 0 1 0 1 1 1
+    n 12 0.5 0.25 0 1 0 1 0 1   p 12 4 0.25 0 1 0 1 1 3
+    n 13 2 0.25 1 1 1 1 2 3   p 13 0.5 0.25 1 1 0 1 0 1
+}]
+set line_drains {n1 p1 p2 f3 s3 s4 s5}
 set inner_drains {n0 p0}
-foreach {band index w l mirror drain both to_rail gate_via} $rows {
+foreach {band index w l mirror drain both to_rail gate_via stack} $rows {
     set top [expr {"$band$index" in $line_drains ? "m5" : ("$band$index" in $inner_drains ? "m4" : "m2")}]
-    mos $band [column $index] $w $l $mirror $drain $both $to_rail $gate_via $top
+    mos $band [column $index] $w $l $mirror $drain $both $to_rail $gate_via $top $stack
 }
 
 # Sources without a straight path to vss
@@ -271,7 +299,7 @@ line [drain 1 1] $ndrain $pdrain m5
 
 # Stage inner node
 # The first inverter's drains reach the second's gates in a metal 3 jog below the PMOS, and the
-# two output PMOS share their gates through a poly bar under their sources and drains.
+# output PMOS share their gates through a poly bar under their sources and drains.
 set y $pgate
 via via3 m3 m4 [drain 0 1] $y
 rect m3 [expr {[drain 0 1] - 0.15}] [expr {$y - 0.1}] [expr {[gate 1 1] + 0.15}] [expr {$y + 0.1}]
@@ -285,7 +313,7 @@ line [drain 10 1] $pdrain $track(a)
 
 # Lower channel
 # The slow stage's inner node runs in metal 2 from drain to drain and takes the second inverter's gates
-# in short bars. Its two output PMOS share their gates through a poly bar, as in the fast stage.
+# in short bars. Its three output PMOS share their gates through a poly bar, as in the fast stage.
 set sgate [expr {$stop + 0.32}]
 set sdrain [expr {$stop - 0.3}]
 set fgate [expr {$nbot - 0.32}]
@@ -297,12 +325,15 @@ foreach y [list $fgate $sgate] {
 }
 line [drain 3 1] $fdrain $sdrain m5
 line [drain 4 0] $sdrain $track(s) m5
-rect poly [expr {[column 3] + 0.1}] [expr {$stop + 0.12}] [expr {[column 4] - 0.1}] [expr {$stop + 0.37}]
-rect m1 [expr {[column 4] - 0.15}] [expr {$stop + 0.14}] [expr {[column 4] + 0.15}] [expr {$stop + 0.47}]
-# The slow buffer's NMOS takes the slow line at its lower gate contact, and passes it on through its
-# gate to the PMOS above. The line climbs to that contact in metal 5, clear of everything around it.
+line [drain 5 1] $sdrain $track(s) m5
+rect poly [expr {[column 3] + 0.1}] [expr {$stop + 0.12}] [expr {[column 5] - 0.1}] [expr {$stop + 0.37}]
+foreach index {4 5} {
+    rect m1 [expr {[column $index] - 0.15}] [expr {$stop + 0.14}] [expr {[column $index] + 0.15}] [expr {$stop + 0.47}]
+}
+# The slow buffer's NMOS group takes the slow line at its lower gate contact, and passes it on through
+# its gate to the PMOS above. The line climbs to that contact in metal 5, clear of everything around it.
 set slow_tap [gate 13 1]
-set y [expr {$ntop - 6.0 - 0.32}]
+set y [expr {$ntop - 3 * 2.0 - 2 * $split - 0.32}]
 up_to_m5 $slow_tap $y {m2 m3 m4}
 line $slow_tap $y $track(s) m5
 
