@@ -19,7 +19,7 @@ ARBITERS = 16
 
 # DEVICE GROUPS
 GROUPS = {
-    "first": ["XM2", "XM10"],
+    "first": ["XM2", "XM41", "XM10", "XM42"],
     "pullup": ["XM3", "XM29", "XM31", "XM11", "XM30", "XM32"],
     "reset": ["XM1", "XM4", "XM9", "XM12"],
     "tap_first": ["XM5", "XM6", "XM33", "XM34", "XM13", "XM14", "XM37", "XM38"],

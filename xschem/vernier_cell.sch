@@ -10,22 +10,23 @@ T {ARBITER} 660 -530 0 0 0.3 0.3 {}
 T {SLOW STAGE} -20 710 0 0 0.3 0.3 {}
 T {TAP BUFFER} 320 710 0 0 0.3 0.3 {}
 T {M1 0.3u: reset pull-up only
-M2 10u/0.25u: fast fall of the inner
-node. 2.5 um2 at L 0.25u keeps its
-threshold and length spread small
-against the slow edge of the line} -60 -490 0 0 0.14 0.14 {}
-T {M3, M29, M31 6u/0.25u: about twice the
+M2, M41 7.5u/0.25u: fast fall of the
+inner node. Its threshold spread over the
+line's edge sets much of the pair, so the
+gate area is 3.75 um2, drawn as two
+devices to average the length spread} -60 -490 0 0 0.14 0.14 {}
+T {M3, M29, M31 9u/0.25u: about twice the
 slow pull-up, same L, so the step is a fixed
 share of the stage delay. Three devices,
 because the fixed length spread of each one
 sets most of its mismatch and three draws
 average it
 M4 0.3u: reset pull-down only} 120 -490 0 0 0.14 0.14 {}
-T {M6, M33, M34 2u/0.25u: the tap's fall,
+T {M6, M33, M34 3u/0.25u: the tap's fall,
 drawn as three to average the fixed length
 spread. Their threshold spread over the
-line's edge does not average and sets the
-rest of the tap
+line's edge does not average, so the gate
+area grows with the line's drive to 2.25 um2
 M7, M35, M36 4u/0.25u: fast edge into the
 arbiter, three for the same reason
 M5, M8 0.5u: reset devices
@@ -37,8 +38,8 @@ fast, and 1.5 um2 NMOS keep their
 threshold spread small} 670 -490 0 0 0.14 0.14 {}
 T {nb = NAND(stop_tap, na)} 660 280 0 0 0.14 0.14 {}
 T {M9 0.3u: reset pull-up only
-M10 10u/0.25u: as M2} -60 1440 0 0 0.14 0.14 {}
-T {M11, M30, M32 2.9u/0.25u in nwell: the
+M10, M42 7.5u/0.25u: as M2, M41} -60 1440 0 0 0.14 0.14 {}
+T {M11, M30, M32 4.3u/0.25u in nwell: the
 body-biased pull-up carries the slow
 delay; L 0.25u for trim gain, three
 devices as M3. Width set on the
@@ -294,6 +295,18 @@ N 540 760 560 760 {lab=vddl}
 N 480 880 480 760 {lab=start_buffer}
 N 480 760 500 760 {lab=start_buffer}
 N 540 790 600 790 {lab=start_tap}
+N -40 120 -40 240 {lab=fin}
+N -40 240 -20 240 {lab=fin}
+N 20 210 70 210 {lab=fm}
+N 70 60 70 210 {lab=fm}
+N 20 270 20 290 {lab=vss}
+N 20 240 40 240 {lab=vss}
+N -40 1120 -40 1240 {lab=sin}
+N -40 1240 -20 1240 {lab=sin}
+N 20 1210 70 1210 {lab=sm}
+N 70 1060 70 1210 {lab=sm}
+N 20 1270 20 1290 {lab=vss}
+N 20 1240 40 1240 {lab=vss}
 C {ipin.sym} -120 60 0 0 {name=p1 lab=fin}
 C {opin.sym} 260 -330 3 0 {name=p2 lab=fout}
 C {ipin.sym} -120 1060 0 0 {name=p3 lab=sin}
@@ -304,14 +317,14 @@ C {iopin.sym} -120 1320 0 1 {name=p7 lab=vddl}
 C {iopin.sym} -120 1360 0 1 {name=p8 lab=nwell}
 C {iopin.sym} -120 1400 0 1 {name=p9 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=M2 l=0.25u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=M2 l=0.25u w=7.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -50 0 1 {name=l1 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 40 0 0 1 {name=l2 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 20 170 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 40 120 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 70 60 0 0 {name=l5 sig_type=std_logic lab=fm}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 0 0 0 {name=M3 l=0.25u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 -120 0 0 {name=M29 l=0.25u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 0 0 0 {name=M3 l=0.25u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -120 0 0 {name=M29 l=0.25u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -170 0 1 {name=l69 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 200 -120 0 1 {name=l70 sig_type=std_logic lab=vddl}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 120 0 0 {name=M4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -320,7 +333,7 @@ C {lab_pin.sym} 200 0 0 1 {name=l7 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 180 170 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 200 120 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 0 0 0 {name=M5 l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 120 0 0 {name=M6 l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 120 0 0 {name=M6 l=0.25u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -50 0 1 {name=l11 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 400 0 0 1 {name=l12 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 380 170 0 1 {name=l13 sig_type=std_logic lab=vss}
@@ -352,14 +365,14 @@ C {lab_pin.sym} 1040 0 0 1 {name=l30 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 1020 170 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 120 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1120 0 0 {name=M10 l=0.25u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1120 0 0 {name=M10 l=0.25u w=7.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 950 0 1 {name=l35 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 40 1000 0 1 {name=l36 sig_type=std_logic lab=nwell}
 C {lab_pin.sym} 20 1170 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 40 1120 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 70 1060 0 0 {name=l39 sig_type=std_logic lab=sm}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 1000 0 0 {name=M11 l=0.25u w=2.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 880 0 0 {name=M30 l=0.25u w=2.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 1000 0 0 {name=M11 l=0.25u w=4.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 880 0 0 {name=M30 l=0.25u w=4.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 830 0 1 {name=l71 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 200 880 0 1 {name=l72 sig_type=std_logic lab=nwell}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 1120 0 0 {name=M12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -368,7 +381,7 @@ C {lab_pin.sym} 200 1000 0 1 {name=l41 sig_type=std_logic lab=nwell}
 C {lab_pin.sym} 180 1170 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 200 1120 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 1000 0 0 {name=M13 l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 1120 0 0 {name=M14 l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1120 0 0 {name=M14 l=0.25u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 950 0 1 {name=l45 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 400 1000 0 1 {name=l46 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 380 1170 0 1 {name=l47 sig_type=std_logic lab=vss}
@@ -399,16 +412,16 @@ C {lab_pin.sym} 1020 950 0 1 {name=l63 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 1040 1000 0 1 {name=l64 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 1020 1170 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 1120 0 1 {name=l66 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 -240 0 0 {name=M31 l=0.25u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -240 0 0 {name=M31 l=0.25u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -290 0 1 {name=l81 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 200 -240 0 1 {name=l82 sig_type=std_logic lab=vddl}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 760 0 0 {name=M32 l=0.25u w=2.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 760 0 0 {name=M32 l=0.25u w=4.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 710 0 1 {name=l83 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 200 760 0 1 {name=l84 sig_type=std_logic lab=nwell}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 240 0 0 {name=M33 l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 240 0 0 {name=M33 l=0.25u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 290 0 1 {name=l85 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 400 240 0 1 {name=l86 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 360 0 0 {name=M34 l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 360 0 0 {name=M34 l=0.25u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 410 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 400 360 0 1 {name=l88 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -120 0 0 {name=M35 l=0.25u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -417,10 +430,10 @@ C {lab_pin.sym} 560 -120 0 1 {name=l90 sig_type=std_logic lab=vddl}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -240 0 0 {name=M36 l=0.25u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 -290 0 1 {name=l91 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 560 -240 0 1 {name=l92 sig_type=std_logic lab=vddl}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 1240 0 0 {name=M37 l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1240 0 0 {name=M37 l=0.25u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1290 0 1 {name=l93 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 400 1240 0 1 {name=l94 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 1360 0 0 {name=M38 l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1360 0 0 {name=M38 l=0.25u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1410 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 400 1360 0 1 {name=l96 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 880 0 0 {name=M39 l=0.25u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -429,3 +442,9 @@ C {lab_pin.sym} 560 880 0 1 {name=l98 sig_type=std_logic lab=vddl}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 760 0 0 {name=M40 l=0.25u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 710 0 1 {name=l99 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 560 760 0 1 {name=l100 sig_type=std_logic lab=vddl}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=M41 l=0.25u w=7.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 290 0 1 {name=l120 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 40 240 0 1 {name=l121 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1240 0 0 {name=M42 l=0.25u w=7.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1290 0 1 {name=l122 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 40 1240 0 1 {name=l123 sig_type=std_logic lab=vss}
