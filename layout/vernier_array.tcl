@@ -6,16 +6,23 @@ cd build/layout
 
 # PULL-UPS
 # The line stages' pull-ups set the step and are re-centred after each extraction. The nwell strip
-# leaves room for slow pull-ups up to 3.5u, and the vddl PMOS row for two stacked fast ones up to 7u.
-set slow_pullup 2.9     ;# XM11, XM30, XM32
-set fast_pullup 6.0     ;# XM3, XM29, XM31
-if {$slow_pullup > 3.5 || $fast_pullup > 7.0} {error "pull-ups wider than their rows"}
+# leaves room for slow pull-ups up to 4.8u, and the vddl PMOS row for two stacked fast ones up to 10u.
+set slow_pullup 4.3     ;# XM11, XM30, XM32
+set fast_pullup 9.0     ;# XM3, XM29, XM31
+if {$slow_pullup > 4.8 || $fast_pullup > 10.0} {error "pull-ups wider than their rows"}
+
+# ARBITER
+# Its rows leave room for NMOS up to 8u and PMOS up to 5u.
+set arbiter_nmos 6.0    ;# XM19, XM20, XM23, XM24
+set arbiter_pmos 3.0    ;# XM17, XM18, XM21, XM22
+if {$arbiter_nmos > 8.0 || $arbiter_pmos > 5.0} {error "arbiter wider than its rows"}
 
 # ROWS
 # From the bottom: the nwell strip with the slow stage's PMOS facing up, the lower channel with the vss
 # rail, the NMOS row, the upper channel and the vddl PMOS row facing down. The slow line runs in the
-# lower channel and the fast line in the upper one, so the NMOS row keeps them about 11 um apart. Each
-# channel holds its line's track alone and is kept as short as the vias allow.
+# lower channel and the fast line in the upper one, so the NMOS row keeps them about 17 um apart. Each
+# channel holds its line's track alone and is kept as short as the vias allow. The NMOS row is as tall
+# as a stage's first NMOS pair.
 set pitch 1.2
 set axis_gap 0.2    ;# the two arbiter halves face each other with their gate vias
 set first 0.7
@@ -24,12 +31,12 @@ set width [expr {$first + 13 * $pitch + $axis_gap + 1.4}]
 set strap_x [expr {$width - 0.3}]
 set tie_rail 0.45
 set low_rail 1.05
-set stop [expr {$low_rail + 0.45 + 3.5}]    ;# slow pull-ups up to 3.5u
+set stop [expr {$low_rail + 0.45 + 4.8}]    ;# slow pull-ups up to 4.8u
 set vss_rail [expr {$stop + 0.9}]
 set nbot [expr {$stop + 1.75}]
-set ntop [expr {$nbot + 10.0}]
+set ntop [expr {$nbot + 2 * 7.5 + $split}]
 set pbottom [expr {$ntop + 1.3}]
-set vddl_rail [expr {$pbottom + max(3 * 4.0 + 2 * $split, 2 * 7.0 + $split) + 0.6}]
+set vddl_rail [expr {$pbottom + max(3 * 4.0 + 2 * $split, 2 * 10.0 + $split) + 0.6}]
 set height [expr {$vddl_rail + 0.4}]
 
 # The two lines' tracks are in metal 5, the others in metal 3. The inner nodes of the buffers and the
@@ -214,23 +221,24 @@ rails 0 $width
 # Columns 0-2 carry the fast stage, with one pull-up in column 1 and two stacked in column 2, and 2-5
 # the slow stage below the row, with its three pull-ups side by side in columns 3-5. Columns 4-5 hold
 # the fast tap buffer, 6-8 arbiter half B, 9-11 its mirror image A, and 12-13 the slow tap buffer. Each
-# tap buffer's first NMOS and its PMOS are groups of three stacked devices.
+# stage's first NMOS is a pair of stacked devices, and each tap buffer's first NMOS and its PMOS are
+# groups of three.
 # band  column  w  l  mirrored  drain-via  both-gate-contacts  source-to-rail  gate-via  stacked
 set rows [subst {
-    n 0 10 0.25 1 1 0 1 1 1   p 0 0.3 0.13 1 1 0 1 1 1
+    n 0 7.5 0.25 1 1 0 1 1 2   p 0 0.3 0.13 1 1 0 1 1 1
     n 1 0.3 0.13 1 1 0 0 0 1   p 1 $fast_pullup 0.25 1 1 0 1 1 1
-    p 2 $fast_pullup 0.25 0 1 0 1 0 2   f 2 10 0.25 1 1 0 1 1 1   s 2 0.3 0.13 1 1 0 1 1 1
+    p 2 $fast_pullup 0.25 0 1 0 1 0 2   f 2 7.5 0.25 1 1 0 1 1 2   s 2 0.3 0.13 1 1 0 1 1 1
     f 3 0.3 0.13 1 1 0 1 1 1   s 3 $slow_pullup 0.25 1 1 0 1 1 1
-    s 4 $slow_pullup 0.25 0 1 0 1 0 1   n 4 2 0.25 1 1 0 1 1 3   p 4 0.5 0.25 1 1 0 1 1 1
+    s 4 $slow_pullup 0.25 0 1 0 1 0 1   n 4 3 0.25 1 1 0 1 1 3   p 4 0.5 0.25 1 1 0 1 1 1
     s 5 $slow_pullup 0.25 1 1 0 1 0 1   n 5 0.5 0.25 1 1 0 1 0 1   p 5 4 0.25 1 1 0 1 1 3
-    n 6 6 0.25 1 1 0 0 0 1   p 6 3 0.25 1 1 0 1 1 1
-    n 7 6 0.25 0 0 0 1 0 1   p 7 3 0.25 0 1 0 1 1 1
+    n 6 $arbiter_nmos 0.25 1 1 0 0 0 1   p 6 $arbiter_pmos 0.25 1 1 0 1 1 1
+    n 7 $arbiter_nmos 0.25 0 0 0 1 0 1   p 7 $arbiter_pmos 0.25 0 1 0 1 1 1
     n 8 0.3 0.13 0 1 0 1 0 1   p 8 0.6 0.13 0 1 0 1 1 1
     n 9 0.3 0.13 1 1 0 1 0 1   p 9 0.6 0.13 1 1 0 1 1 1
-    n 10 6 0.25 1 0 0 1 0 1   p 10 3 0.25 1 1 0 1 1 1
-    n 11 6 0.25 0 1 0 0 0 1   p 11 3 0.25 0 1 0 1 1 1
+    n 10 $arbiter_nmos 0.25 1 0 0 1 0 1   p 10 $arbiter_pmos 0.25 1 1 0 1 1 1
+    n 11 $arbiter_nmos 0.25 0 1 0 0 0 1   p 11 $arbiter_pmos 0.25 0 1 0 1 1 1
     n 12 0.5 0.25 0 1 0 1 0 1   p 12 4 0.25 0 1 0 1 1 3
-    n 13 2 0.25 1 1 1 1 2 3   p 13 0.5 0.25 1 1 0 1 0 1
+    n 13 3 0.25 1 1 1 1 2 3   p 13 0.5 0.25 1 1 0 1 0 1
 }]
 set line_drains {n1 p1 p2 f3 s3 s4 s5}
 set inner_drains {n0 p0}
@@ -238,6 +246,13 @@ foreach {band index w l mirror drain both to_rail gate_via stack} $rows {
     set top [expr {"$band$index" in $line_drains ? "m5" : ("$band$index" in $inner_drains ? "m4" : "m2")}]
     mos $band [column $index] $w $l $mirror $drain $both $to_rail $gate_via $top $stack
 }
+
+# Second well tie
+# The vddl row is taller than the 20 um that a PMOS may stand from a well tie, so column 0 has another
+# tie near the row's foot, under its PMOS's source strip.
+set x [source 0 1 0.13]
+rect nsd [expr {$x - 0.18}] [expr {$pbottom + 1.5}] [expr {$x + 0.18}] [expr {$pbottom + 3.5}]
+rect nsc [expr {$x - 0.08}] [expr {$pbottom + 1.6}] [expr {$x + 0.08}] [expr {$pbottom + 3.4}]
 
 # Sources without a straight path to vss
 # A device facing down, and the slow buffer's input NMOS with its second gate contact, have a gate
@@ -262,7 +277,7 @@ bar [source 3 1 0.13] [source 4 1 0.25] [expr {$climb - 0.25}] $climb
 # The series NMOS of each arbiter half meets its partner over the partner's drain in metal 2, because
 # no two devices share diffusion.
 foreach {series partner} {6 7 11 10} {
-    set y [expr {$ntop - 3.0}]
+    set y [expr {$ntop - $arbiter_nmos / 2}]
     set x1 [source $series [expr {$series == 6}] 0.25]
     set x2 [drain $partner [expr {$partner == 10}]]
     via via1 m1 m2 $x1 $y
@@ -333,7 +348,7 @@ foreach index {4 5} {
 # The slow buffer's NMOS group takes the slow line at its lower gate contact, and passes it on through
 # its gate to the PMOS above. The line climbs to that contact in metal 5, clear of everything around it.
 set slow_tap [gate 13 1]
-set y [expr {$ntop - 3 * 2.0 - 2 * $split - 0.32}]
+set y [expr {$ntop - 3 * 3.0 - 2 * $split - 0.32}]
 up_to_m5 $slow_tap $y {m2 m3 m4}
 line $slow_tap $y $track(s) m5
 
