@@ -449,7 +449,7 @@ rails $x [expr {$x + $skew_width}]
 rect m5 $x [expr {$track(f) - 0.1}] [expr {$x + $skew_width}] [expr {$track(f) + 0.1}]
 rect m5 $x [expr {$track(s) - 0.1}] [expr {$x + $skew_width}] [expr {$track(s) + 0.1}]
 set x0 [expr {$x + 0.6}]
-mos n $x0 1.5 0.25 0 0
+mos n $x0 0.3 0.25 0 0
 rect m5 [expr {$x0 + 0.21}] [expr {$track(f) - 0.15}] [expr {$x + $skew_width}] [expr {$track(f) + 0.15}]
 rect m1 [expr {$x0 - 0.445}] $vss_rail [expr {$x0 - 0.185}] [expr {$ntop - 0.07}]
 rect m2 [expr {$x0 + 0.21}] [expr {$ngate - 0.15}] [expr {$x0 + 0.51}] [expr {$track(f) + 0.15}]

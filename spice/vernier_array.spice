@@ -11,11 +11,10 @@ xlead1 sin start_lead fin stop_lead qlead1 qblead1 vddl nwell vss vernier_cell
 xlead2 stop_lead f0 start_lead s0 qlead2 qblead2 vddl nwell vss vernier_cell
 
 * T1 CENTRING
-* Without it T1 sat 3.4 ps above one step at tt (1.37 LSB), and about the same share of a stage at
-* slow and fast. A gate load on the stop line ahead of cell 1 slows that line by as much, and tracks the
-* corner because it loads a line stage. Sized on the extracted array, whose line-start wiring
-* already carries part of the load.
-xskew vss f0 vss vss sg13_lv_nmos w=1.5u l=0.25u ng=1 m=1
+* A gate load on the stop line ahead of cell 1 slows that line by a share of a stage and tracks the
+* corner. The first matched cell needed 1.5u to bring T1 down to 1 LSB. With the wider line devices
+* T1 lands near 1 LSB with almost no load (2.25u took it to 0.69 LSB at tt), so it is 0.3u.
+xskew vss f0 vss vss sg13_lv_nmos w=0.3u l=0.25u ng=1 m=1
 
 * CELLS
 xcell1 f0 f1 s0 s1 q1 qb1 vddl nwell vss vernier_cell
