@@ -13,9 +13,13 @@ if {$slow_pullup > 4.8 || $fast_pullup > 10.0} {error "pull-ups wider than their
 
 # ARBITER
 # Its rows leave room for NMOS up to 8u and PMOS up to 5u.
-set arbiter_nmos 6.0    ;# XM19, XM20, XM23, XM24
-set arbiter_pmos 3.0    ;# XM17, XM18, XM21, XM22
-if {$arbiter_nmos > 8.0 || $arbiter_pmos > 5.0} {error "arbiter wider than its rows"}
+set arbiter_input_nmos 8.0    ;# XM19, XM23
+set arbiter_input_pmos 0.5    ;# XM17, XM21
+set arbiter_nmos 6.0          ;# XM20, XM24
+set arbiter_pmos 3.0          ;# XM18, XM22
+if {max($arbiter_input_nmos, $arbiter_nmos) > 8.0 || max($arbiter_input_pmos, $arbiter_pmos) > 5.0} {
+    error "arbiter wider than its rows"
+}
 
 # ROWS
 # From the bottom: the nwell strip with the slow stage's PMOS facing up, the lower channel with the vss
@@ -231,12 +235,12 @@ set rows [subst {
     f 3 0.3 0.13 1 1 0 1 1 1   s 3 $slow_pullup 0.25 1 1 0 1 1 1
     s 4 $slow_pullup 0.25 0 1 0 1 0 1   n 4 3 0.25 1 1 0 1 1 3   p 4 0.5 0.25 1 1 0 1 1 1
     s 5 $slow_pullup 0.25 1 1 0 1 0 1   n 5 0.5 0.25 1 1 0 1 0 1   p 5 4 0.25 1 1 0 1 1 3
-    n 6 $arbiter_nmos 0.25 1 1 0 0 0 1   p 6 $arbiter_pmos 0.25 1 1 0 1 1 1
+    n 6 $arbiter_input_nmos 0.25 1 1 0 0 0 1   p 6 $arbiter_input_pmos 0.25 1 1 0 1 1 1
     n 7 $arbiter_nmos 0.25 0 0 0 1 0 1   p 7 $arbiter_pmos 0.25 0 1 0 1 1 1
     n 8 0.3 0.13 0 1 0 1 0 1   p 8 0.6 0.13 0 1 0 1 1 1
     n 9 0.3 0.13 1 1 0 1 0 1   p 9 0.6 0.13 1 1 0 1 1 1
     n 10 $arbiter_nmos 0.25 1 0 0 1 0 1   p 10 $arbiter_pmos 0.25 1 1 0 1 1 1
-    n 11 $arbiter_nmos 0.25 0 1 0 0 0 1   p 11 $arbiter_pmos 0.25 0 1 0 1 1 1
+    n 11 $arbiter_input_nmos 0.25 0 1 0 0 0 1   p 11 $arbiter_input_pmos 0.25 0 1 0 1 1 1
     n 12 0.5 0.25 0 1 0 1 0 1   p 12 4 0.25 0 1 0 1 1 3
     n 13 3 0.25 1 1 1 1 2 3   p 13 0.5 0.25 1 1 0 1 0 1
 }]
@@ -277,7 +281,7 @@ bar [source 3 1 0.13] [source 4 1 0.25] [expr {$climb - 0.25}] $climb
 # The series NMOS of each arbiter half meets its partner over the partner's drain in metal 2, because
 # no two devices share diffusion.
 foreach {series partner} {6 7 11 10} {
-    set y [expr {$ntop - $arbiter_nmos / 2}]
+    set y [expr {$ntop - min($arbiter_input_nmos, $arbiter_nmos) / 2}]
     set x1 [source $series [expr {$series == 6}] 0.25]
     set x2 [drain $partner [expr {$partner == 10}]]
     via via1 m1 m2 $x1 $y

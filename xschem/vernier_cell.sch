@@ -32,10 +32,12 @@ arbiter, three for the same reason
 M5, M8 0.5u: reset devices
 Same on both lines, so the stage
 outputs see equal loads} 330 -490 0 0 0.14 0.14 {}
-T {NMOS 6u/0.25u, PMOS 3u/0.25u: the short
-L keeps the race between na and nb
-fast, and 1.5 um2 NMOS keep their
-threshold spread small} 670 -490 0 0 0.14 0.14 {}
+T {M19, M23 8u/0.25u: the input NMOS set
+most of the offset, so they take the area.
+M17, M21 0.5u: a weak input PMOS lets the
+input NMOS decide sooner
+M20, M24 6u and M18, M22 3u: wider cross
+NMOS load na and nb and slow the race} 670 -490 0 0 0.14 0.14 {}
 T {nb = NAND(stop_tap, na)} 660 280 0 0 0.14 0.14 {}
 T {M9 0.3u: reset pull-up only
 M10, M42 7.5u/0.25u: as M2, M41} -60 1440 0 0 0.14 0.14 {}
@@ -346,9 +348,9 @@ C {lab_pin.sym} 560 0 0 1 {name=l17 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 540 170 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 560 120 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 600 60 0 0 {name=l20 sig_type=std_logic lab=stop_tap}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=M17 l=0.25u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=M17 l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 0 0 1 {name=M18 l=0.25u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 120 0 0 {name=M19 l=0.25u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 120 0 0 {name=M19 l=0.25u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 210 0 1 {name=M20 l=0.25u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -50 0 1 {name=l21 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 840 60 0 1 {name=l22 sig_type=std_logic lab=nb}
@@ -394,9 +396,9 @@ C {lab_pin.sym} 560 1000 0 1 {name=l51 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 540 1170 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 560 1120 0 1 {name=l53 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 600 1060 0 0 {name=l54 sig_type=std_logic lab=start_tap}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 1000 0 0 {name=M21 l=0.25u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1000 0 0 {name=M21 l=0.25u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 1000 0 1 {name=M22 l=0.25u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1120 0 0 {name=M23 l=0.25u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1120 0 0 {name=M23 l=0.25u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 760 1210 0 1 {name=M24 l=0.25u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 950 0 1 {name=l55 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 840 1060 0 1 {name=l56 sig_type=std_logic lab=na}
