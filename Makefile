@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CHAIN_POINTS := "tt" "slow" "slow --at temp=85" "fast --at temp=-40" "fast"
 
 .PHONY: all netlists rtl layout devices layout-picture test signoff codes cell-chain array-corners cell-mismatch capture-mismatch \
-	rail-mismatch channel-samples crossings clean
+	input-recovery rail-mismatch channel-samples crossings clean
 
 all: netlists rtl layout
 
@@ -81,6 +81,12 @@ cell-mismatch: netlists
 capture-mismatch: netlists
 	signoff sim $(CONFIG) capture_mismatch --corner tt --out build/capture_mismatch/tt
 	signoff sim $(CONFIG) capture_mismatch --corner slow --at temp=85 --out build/capture_mismatch/ss85
+
+# input offset sigma against the time from clear falling to the pin edge, at slow and ss/85 C
+# (64 pairs of one fixed seed a point; the bench runs two ngspice jobs itself)
+input-recovery: netlists
+	signoff sim $(CONFIG) input_recovery --corner slow --samples 0 --out build/input_recovery/slow
+	signoff sim $(CONFIG) input_recovery --corner slow --at temp=85 --samples 0 --out build/input_recovery/ss85
 
 # rail over mismatch at tt, 40 fixed seeds
 rail-mismatch: netlists

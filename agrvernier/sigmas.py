@@ -285,17 +285,18 @@ def balances(values, count, centre_ps, window_ps, halvings):
 
 
 # INPUT PATH DECK
-def offset_deck(header, netlist, vdd, rail_v, well_v, count, skew):
+def offset_deck(header, netlist, vdd, rail_v, well_v, count, skew, pin_ns=PIN_NS):
     """Pairs of the line's input path, each on its own rail: two captures fed from one pin edge, the
     first line-start cell taking the start capture on its fast input and the stop capture on its slow
-    input, the second swapping them back, and one more cell as load."""
+    input, the second swapping them back, and one more cell as load. The pin edge starts at pin_ns."""
     rise = RISE_PS * 1e-3
+    end_ns = pin_ns + OFFSET_END_NS - PIN_NS
     lines = ["Vernier input paths under mismatch", header.rstrip(), netlist.rstrip(), "",
              "* SUPPLIES", *sources(rail_v, well_v), "",
              "* PINS",
              f"vclear clear_drive 0 pwl(0 {vdd:.4f} {CLEAR_NS:.4f}n {vdd:.4f} {CLEAR_NS + rise:.4f}n 0)",
              f"rclear clear_drive clear {SOURCE_OHMS}",
-             f"vpin pin 0 pwl(0 0 {PIN_NS:.4f}n 0 {PIN_NS + rise:.4f}n {vdd:.4f})"]
+             f"vpin pin 0 pwl(0 0 {pin_ns:.4f}n 0 {pin_ns + rise:.4f}n {vdd:.4f})"]
     for k in range(1, count + 1):
         lines += ["", *supply(k),
                   f"rstart{k} pin start{k} {SOURCE_OHMS}",
@@ -312,7 +313,7 @@ def offset_deck(header, netlist, vdd, rail_v, well_v, count, skew):
     # No nodesets: the operating point is found without them here, and on 64 pairs they cost 40 s.
     half = rail_v / 2
     lines += ["", ".control", "save " + " ".join(f"s0_{k} f0_{k}" for k in range(1, count + 1)),
-              f"tran 1p {OFFSET_END_NS:.2f}n 0 {OFFSET_STEP}"]
+              f"tran 1p {end_ns:.2f}n 0 {OFFSET_STEP}"]
     for k in range(1, count + 1):
         lines += [f"meas tran start_line{k} when v(s0_{k})={half:.4f} rise=1",
                   f"meas tran stop_line{k} when v(f0_{k})={half:.4f} rise=1",
