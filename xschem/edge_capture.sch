@@ -24,7 +24,7 @@ low after in falls
 M8 16u: clear switch in the
 stack, wide so that it adds
 little to the fall} 380 220 0 0 0.14 0.14 {}
-T {M9 to M12 3.2u/0.3u: four draws
+T {M9 to M12 5u/0.3u: four draws
 average the fixed L and W terms;
 their total drive gives out the edge
 of a line stage into the same load
@@ -154,10 +154,10 @@ C {lab_wire.sym} 180 180 0 0 {name=l17 sig_type=std_logic lab=arm}
 C {lab_pin.sym} 300 290 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 240 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 240 0 0 {name=l20 sig_type=std_logic lab=clearb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 0 0 0 {name=M9 l=0.3u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M10 l=0.3u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 0 0 0 {name=M11 l=0.3u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=M12 l=0.3u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 0 0 0 {name=M9 l=0.3u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M10 l=0.3u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 0 0 0 {name=M11 l=0.3u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=M12 l=0.3u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 120 0 0 {name=M13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 -50 0 1 {name=l21 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 720 0 0 1 {name=l22 sig_type=std_logic lab=vddl}
