@@ -279,9 +279,9 @@ bar [source 3 1 0.13] [source 4 1 0.25] [expr {$climb - 0.25}] $climb
 
 # Stack nodes
 # The series NMOS of each arbiter half meets its partner over the partner's drain in metal 2, because
-# no two devices share diffusion.
+# no two devices share diffusion. The strap runs 1 um into the row, inside any arbiter NMOS of 2u or more.
 foreach {series partner} {6 7 11 10} {
-    set y [expr {$ntop - min($arbiter_input_nmos, $arbiter_nmos) / 2}]
+    set y [expr {$ntop - 1.0}]
     set x1 [source $series [expr {$series == 6}] 0.25]
     set x2 [drain $partner [expr {$partner == 10}]]
     via via1 m1 m2 $x1 $y
