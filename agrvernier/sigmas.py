@@ -310,7 +310,10 @@ def offset_deck(header, netlist, vdd, rail_v, well_v, count, skew, pin_ns=PIN_NS
                   centring_load(skew, f"f0_{k}").replace("xskew", f"xskew{k}", 1),
                   f"xcell{k} f0_{k} f1_{k} s0_{k} s1_{k} q{k} qb{k} vddl{k} nwell{k} 0 {CELL}"]
 
-    # No nodesets: the operating point is found without them here, and on 64 pairs they cost 40 s.
+    # Latch nodes only: with none the operating point of one sample of the 42-device cell failed at
+    # ss/85 C, and with nodesets on every node it took 40 s longer.
+    lines += ["", *latch_nodesets([f"{name}{k}" for k in range(1, count + 1)
+                                   for name in ("xlead1_", "xlead2_", "xcell")], rail_v)]
     half = rail_v / 2
     lines += ["", ".control", "save " + " ".join(f"s0_{k} f0_{k}" for k in range(1, count + 1)),
               f"tran 1p {end_ns:.2f}n 0 {OFFSET_STEP}"]

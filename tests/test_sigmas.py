@@ -197,6 +197,10 @@ def test_input_path_wiring_follows_the_array():
     assert "xcell2 f0_2 f1_2 s0_2 s1_2 " in deck
     assert "meas tran start_line2 when v(s0_2)=0.5000 rise=1" in deck
     assert "pwl(0 0 0.6000n 0 0.7000n 1.2000)" in deck
+    guesses = " ".join(line for line in deck.splitlines() if line.startswith(".nodeset"))
+    for instance in ("xlead1_2", "xlead2_1", "xcell2"):
+        assert f"v({instance}.na)=1.0000" in guesses and f"v({instance}.nb)=1.0000" in guesses
+    assert "xstart" not in guesses
 
 
 def test_chain_and_arbiter_decks_hold_every_instance():

@@ -102,9 +102,11 @@ when clear rises. The reset's share must settle before the next start, so the ti
 
 A 3 pC draw leaves the rail 12 to 15 mV low 5 ns later and within 0.36% of its value 100 ns later at
 tt, slow and fast (reset_droop bench on the LDO schematic, 0.54% at ss/85 C and 1.08 V), which is why
-start may not follow clear more closely. The edge captures need 0.4 ns after clear falls to settle
-from reset: with 0.2 ns their delay spread at slow tripled (model_mc's input paths, doc/design_notes.rst). The channel, sweep and supply_step benches each run one full-scale conversion at these
-minimums, one cycle after a full-scale conversion, at every corner.
+start may not follow clear more closely. The edge captures and the line-start cells need 0.4 ns
+after clear falls to settle from reset. From there on the input offset's sigma stays within 5% of its
+settled value at slow and at ss/85 C, while 0.2 ns triples it at slow (`make input-recovery`,
+doc/design_notes.rst). The channel, sweep and supply_step benches each run one full-scale conversion
+at these minimums, one cycle after a full-scale conversion, at every corner.
 
 The forward body bias is 65 mV + 17.33 mV x code below the rail. Code 7 or 8 is nominal at tt, and the
 code for each corner comes from the project's trim search.
@@ -150,6 +152,7 @@ Design runs outside CI:
 | `make array-corners` | T1 and the arrival difference at cell 1's arbiter for a 60 ps interval at the pins, at each corner |
 | `make cell-mismatch` | stage-pair, tap-path and arbiter sigma with each device group's share, at tt and ss/85 C (16 fixed seeds) |
 | `make capture-mismatch` | the two edge captures' output-arrival sigma with each device's share, at tt and ss/85 C |
+| `make input-recovery` | the input offset's sigma against the time from clear falling to the pin edge (0.2 to 2 ns), at slow and ss/85 C |
 | `make rail-mismatch` | the rail over 40 fixed-seed mismatch samples at tt |
 | `make channel-samples` | the channel bench at tt over 30 fixed-seed mismatch samples |
 | `make crossings` | each block's shortest bench once at each crossing of the specification's ranges (benches/crossings.toml) |
