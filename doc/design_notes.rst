@@ -1708,3 +1708,261 @@ in 59.4 minutes of wall time and 379.8 CPU-minutes (user time), against 40.3 min
 and the inl fault, which reruns model_mc's nine runs, took most of the 14.5 minutes of the faults
 check. The trim bench took 6.0 CPU-minutes with the straight-line search. Neither the wall time nor
 the CPU meets what CI aims at (ci_budget in signoff/pending).
+
+Matching at the hot slow crossing
+---------------------------------
+
+model_mc at the slow corner's process and supply at 85 C (`signoff sim signoff/agrvernier.toml model_mc
+--corner slow --at temp=85 --samples 3`, CI's seeds, extracted 30-device cell) gave 1.106, 1.051 and
+0.950 LSB against the 1 LSB of the inl row. That point lies inside the specification's ranges, so it is
+now a row of its own (inl_hot). The stages are longest there for the same 8 ps step, and every sigma in
+ps grows with them.
+
+*Budget from the whole variance.* We ran the cell mismatch bench on the extracted 30-device cell with
+each group's share (`make cell-mismatch` at tt and ss/85 C, lines only, the arbiter figures are from the
+earlier run above). A share is the sigma with mm_ok = 0 on every device outside the group.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group (30-device cell)
+     - stage pair, tt
+     - stage pair, ss/85 C
+     - tap path, tt
+     - tap path, ss/85 C
+   * - whole cell
+     - 0.739
+     - 0.897
+     - 0.955
+     - 1.171
+   * - first NMOS (M2, M10)
+     - 0.463
+     - 0.572
+     -
+     -
+   * - pull-ups (two of each line)
+     - 0.517
+     - 0.618
+     - 0.198
+     - 0.254
+   * - tap first NMOS and its 0.5u PMOS
+     - 0.095
+     - 0.107
+     - 0.721
+     - 0.888
+   * - tap PMOS and its 0.5u NMOS
+     -
+     -
+     - 0.662
+     - 0.808
+
+Figures in ps, 1 sigma, 16 seeds (192 pairs and taps a figure, about 5% sampling error). The shares of
+the pair add up to about 90% of its variance and those of the tap to 105 to 111%.
+
+Each group splits into a part that a split averages and a part that it does not. The kit draws a fixed
+2 nm on L and 4 nm on W for each instance, about 0.8% of drive at L = 0.25 um whatever the width, and a
+threshold sigma of 3.9 mV um (NMOS) or 2.2 mV um (PMOS) over the root of the gate area, which separately
+drawn instances share out with their area and so do not average. Two scratch runs told the parts
+apart at ss/85 C (old extraction with the new devices patched in, 1.5 to 2 fF of estimated extra wiring
+on each line node):
+
+- Splitting the tap devices and the pull-ups into three each at the same total width (40 devices) left
+  the tap's first NMOS at 0.998 ps, no better than 0.888. That part is the threshold of the first gate
+  against the line's edge (about 3.2 mV over an edge of about 4.5 mV/ps at ss/85 C). The tap PMOS fell
+  from 0.808 to 0.543 ps and the pull-ups from 0.618 to 0.550, as the root of the instance count
+  predicts for a length term. The pair came to 0.817 ps and the tap to 1.146.
+- The area part scales as one over the root of the area only if the line's edge keeps its slope, so
+  every device that loads or drives a line node grew by 1.5 together: first NMOS two of 7.5u, pull-ups
+  three of 9u and three of 4.3u, tap first NMOS three of 3u. The tap's first NMOS fell to 0.739 ps and
+  the first NMOS to 0.479, close to 1/sqrt(1.5) of their old figures. The pair came to 0.737 ps and the
+  tap to 0.880.
+
+The budget we hold at ss/85 C is 0.74 ps a stage pair, 0.85 a tap path, 0.5 an arbiter and 1.0 of
+input offset, which the model's own code puts at about 0.74 LSB (agrvernier/model.py on those sigma
+with a 7.85 ps step and no droop, the 2,000 arrays of seed 2024; DA1's worst sigma give 1.07 LSB there). The line devices' growth costs no CPU, but it raises the
+charge the lines draw while they run by about half.
+
+*Adopted cell.* 42 devices (30 before, 12 added): first NMOS two of 7.5u, pull-ups three of 9u (fast)
+and three of 4.3u (slow), tap first NMOS three of 3u, tap PMOS three of 4u, arbiter input NMOS 8u and
+input PMOS 0.5u. The arbiter sizes come from a scratch search on the model's own arbiter measurement
+(agrvernier/sigmas.py, 128 arbiters, seeds 1 and 2, rail and well fixed at each point): with the input
+NMOS at 9u and the input PMOS at 0.5u the sigma fell from 0.725 to 0.571 ps at ss/85 C and from 0.600 to
+0.481 ps at tt, the tap got about 2 ps faster and the resolution time stayed under 1 ns. Wider cross
+NMOS made it worse (10u/0.5u gave 0.99 ps), because na and nb carry more charge in the race, and a
+0.5u cross PMOS gave 0.57 ps but 2.1 ns of resolution. The layout's rows take 8u at most, so the
+input NMOS is 8u. The shares of the old arbiter's 0.738 ps were 0.47 from the input NMOS, 0.42 from
+the cross NMOS, 0.17 from the input PMOS and 0.05 from the cross PMOS.
+
+On the drawn 42-device cell (`make cell-mismatch`, extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - term (1 sigma, ps)
+     - tt, 30 devices
+     - tt, 42 devices
+     - ss/85 C, 30 devices
+     - ss/85 C, 42 devices
+     - budget at ss/85 C
+   * - stage pair
+     - 0.739
+     - 0.575
+     - 0.897
+     - 0.693
+     - 0.74
+   * - of it, first NMOS
+     - 0.463
+     - 0.395
+     - 0.572
+     - 0.483
+     -
+   * - of it, pull-ups
+     - 0.517
+     - 0.382
+     - 0.618
+     - 0.456
+     -
+   * - tap path
+     - 0.955
+     - 0.702
+     - 1.171
+     - 0.854
+     - 0.85
+   * - of it, tap first NMOS
+     - 0.721
+     - 0.581
+     - 0.888
+     - 0.703
+     -
+   * - of it, tap PMOS
+     - 0.662
+     - 0.381
+     - 0.808
+     - 0.465
+     -
+   * - arbiter
+     - 0.63
+     - 0.528
+     - 0.78
+     - 0.650
+     - 0.5
+
+The 30-device arbiter figures are from the earlier run of this bench (above); the others were run
+today. The trimmed code was 7 at tt and 9 at ss/85 C on the 42-device cell (8 and 10 before). The
+stage pair meets its budget at ss/85 C and the tap path sits at it (0.854 against 0.85 ps). The arbiter reads 0.65 ps here against 0.49
+to 0.58 ps in model_mc's own arbiter run, because this bench bisects each arbiter on its own tap's
+edges at 1.4 ns and model_mc reads the latch split at 0.5 ns. The planned 0.4 ps a tap path is out of
+reach without a larger change, because the first gate's threshold against the line's edge alone gives
+0.70 ps at ss/85 C (cell_mismatch in signoff/pending).
+
+
+*Step and trim.* The trim at tt lands on code 7 (step 7.74 ps, codes 6, 7 and 8 at 8.43, 7.72 and
+7.01 ps, `signoff sim signoff/agrvernier.toml trim --corner tt`, extracted array), so the slow pull-ups
+stay at 4.3u. The wider devices carry their own wiring in a smaller proportion, which shortened the
+step at a fixed code by about 1 ps and moved the code from 8 to 7. The cell chain (`make cell-chain`,
+extracted cell) still reaches 8 +/- 0.5 ps at every point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - code 0 (ps)
+     - code 7 (ps)
+     - code 15 (ps)
+     - gain (ps a code)
+   * - tt
+     - 12.52
+     - 7.80
+     - 2.53
+     - 0.67
+   * - ss, -40 C
+     - 15.77
+     - 10.28
+     - 4.19
+     - 0.77
+   * - ss, 85 C
+     - 14.95
+     - 9.21
+     - 2.79
+     - 0.81
+   * - ff, -40 C
+     - 9.84
+     - 6.14
+     - 1.87
+     - 0.53
+   * - ff, 85 C
+     - 8.75
+     - 4.84
+     - 0.42
+     - 0.55
+
+*T1.* With the wider line devices T1 fell to 0.79, 0.84 and 0.71 LSB at tt, slow and fast on the array
+bench (1.5u centring load), and a 2.25u load took it further down (0.69 LSB at tt), so the load now
+pulls the wrong way. The centring load is 0.3u, which gives 0.94 and 0.93 LSB at tt and fast (array
+bench, code 7, extracted).
+
+*Edge captures.* The line-start cell's first NMOS grew from 10u to 15u, so the captures' drivers grew
+from four of 3.2u to four of 5u to give the same 20 to 80% rise as a line stage into that load (57.1
+against 56.3 ps at tt, capture bench function deck; 3.2u gave 80.9 ps).
+
+*Layout.* Each split group is drawn as a stack of ng=1 devices on diffusions of their own, one above
+the other and moving away from the channel, with one gate poly line and the sources and drains joined in
+metal 1, so the cell keeps its 17.9 um length and each line node gains little wiring. The slow
+pull-ups sit side by side in the nwell strip. The first NMOS pairs set the NMOS row's height, and the
+taller PMOS row needed a second well tie. The cell is 17.9 x 46.1 um and the array 345.3 x 46.1 um
+(15,911 um2). `make devices` finds 381 NMOS and 418 PMOS on both sides. A first cut with the split
+devices in more columns made a 22.6 um cell and put 1.3 to 1.5 fF more on each line node; the stacks
+add 1.2 fF on fout and 0.8 fF on sout (cell alone, 6.20 and 4.72 fF against 4.96 and 3.95 fF for the
+40-device cell).
+
+*Input paths' recovery from clear.* `make input-recovery` (benches/input_recovery.py) sweeps the
+time from clear's fall to the pin edge, 64 input paths of seed 1 a point, at the trimmed code with the
+launch's rail and well bias:
+
+.. list-table::
+   :header-rows: 1
+
+   * - clear to pin (ns)
+     - slow (ps)
+     - ss/85 C (ps)
+   * - 0.2
+     - 4.104
+     - 2.635
+   * - 0.4
+     - 0.800
+     - 0.972
+   * - 0.7
+     - 0.813
+     - 1.002
+   * - 1.0
+     - 0.820
+     - 1.006
+   * - 2.0 (settled)
+     - 0.820
+     - 1.008
+
+From 0.4 ns on, the sigma stays within 5% of its settled value at both points (2.4% and 3.6%), so the
+pin rule stays at 0.4 ns, and the benches already run at it. The trim gave code 10 at slow and 8 at
+ss/85 C. The mean offset moves by at most 0.35 ps over the sweep. On the 30-device cell the same sweep
+gave 1.236 and 1.415 ps settled, also within 5% from 0.4 ns. There, mismatch on the two captures alone
+gave 0.775 ps at ss/85 C and on the line-start cells and cell 1 alone 1.392 ps (`--shares 0.4`), so the
+line-start cells set the input offset and no change to the captures could bring it near 1.0 ps. The
+input-path deck first failed its operating point at ss/85 C with the 42-device cell in one sample,
+and now sets both latch nodes of every cell, as the chain decks do.
+
+*CPU.* One full-scale launch of the whole channel at tt and code 8 (the trim's launch deck, run
+again alone with `ngspice -b` on one thread, both on this machine within the same hour) takes 32.6 s of
+CPU with the 42-device cell (928 devices in the deck) against 28.8 s with the 30-device cell (700).
+
+*Crossings.* The trim at the slow corner's process and supply at 85 C gives code 8 and 8.33 ps, and at
+the fast corner's at -40 C code 3 and 8.16 ps (`signoff sim signoff/agrvernier.toml trim --corner slow
+--at temp=85` and `--corner fast --at temp=-40`, extracted array). The inl row at the first of these is
+inl_hot in CI. The channel, sweep, supply_step and power benches were not run at the crossings on the
+42-device cell.
+
+*Faults.* The arbiter's planted width fault (M19 at half its partner's width) no longer pushed inl past
+1 LSB from the lower baseline: model_mc at tt gave 0.78 and 0.71 LSB with it (two samples, nominal INL
+0.26 LSB). At a quarter of its partner's width (tests/faults/arbiter_quarter_width.patch) one sample
+at tt gave 1.36 LSB (nominal INL 0.75 LSB). The arbiter's stack-node strap now runs 1 um into the NMOS
+row, so that it lands inside the faulted 2u device as well.
+

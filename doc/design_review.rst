@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work, again after the first schematics of vernier_cell,
 edge_capture and level_shifter had been simulated, and twice more once the first channel converted
-(CR and RB rows). Each finding is kept below with the run that covers
-it. A status of open means that the covering run does not exist yet or does not pass.
+(CR and RB rows), then once the array was drawn and the model built (DA rows) and once more on the
+revised matching plan (RM rows). Each finding is kept below with the run that covers it. A status of open means that the covering run does not exist yet or does not pass.
 
 .. list-table::
    :header-rows: 1
@@ -37,8 +37,9 @@ it. A status of open means that the covering run does not exist yet or does not 
        the model.
      - power bench: 9.6 pC a conversion at tt with the matched cell, 49.5 uA at 1 MHz; channel bench:
        the rail droops 32 mV within a conversion at tt and every code centre still gives its code at
-       tt, slow and fast (CI of 11dc2c1); the model that carries the bow is not built
-     - open (model)
+       tt, slow and fast (CI of 11dc2c1); the model carries the droop's bow, and model_agreement
+       compares its codes with the channel's at every corner (0 LSB, clean-clone CI of b26bc2d)
+     - closed
    * - DR4
      - serious
      - A high-gain OTA leaves the LDO with about 8 degrees of margin, and a pass device in triode loses rejection.
