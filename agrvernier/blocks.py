@@ -4,10 +4,11 @@ from pathlib import Path
 import numpy as np
 
 from agrvernier import ngspice
-from agrvernier.channel import array_node, edge_source
-from agrvernier.measure import MeasurementError, finite
+from agrvernier.channel import FULL_SCALE_PS, Channel, array_node, edge_source
+from agrvernier.measure import TARGET_STEP_PS, MeasurementError, finite
 from agrvernier.model import Parameters
 from agrvernier.sigmas import centring_load
+from agrvernier.trim import search
 
 ROOT = Path(__file__).resolve().parent.parent
 ARRAY = ROOT / "spice" / "vernier_array.spice"
@@ -23,6 +24,7 @@ LINE_V = 0.5
 
 RAIL_STEP_V = 0.02
 CODE_BIAS_V = 0.01733              # forward bias of one trim code
+IDEAL_RAIL_V = 1.0
 
 # ARBITER SEARCH
 ARBITER_WINDOW_PS = 60.0
@@ -244,3 +246,18 @@ def parameters(header, netlist, vdd, rail_v, bias_v, lead_droop_v, droop_v_per_p
         lead_droop_v=lead_droop_v,
         droop_v_per_ps=droop_v_per_ps)
     return model, steps
+
+
+# TRIM ON THE BLOCKS
+def trimmed_launch(nominal, workdir):
+    """The bias code from chains on an ideal rail, and one full-scale launch of the nominal channel at
+    that code, which gives the rail, well bias and droop."""
+    workdir = Path(workdir)
+
+    def chain_step(code):
+        bias = 0.065 + CODE_BIAS_V * code
+        return chain(nominal.header, nominal.netlist, nominal.vdd, IDEAL_RAIL_V, IDEAL_RAIL_V - bias,
+                     workdir / "trim", f"chain_code{code}").step_ps
+
+    code, _ = search(chain_step, TARGET_STEP_PS)
+    return code, Channel(nominal, workdir / "channel").launch(code, FULL_SCALE_PS)

@@ -10,17 +10,14 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from agrvernier import blocks, ngspice, sigmas
-from agrvernier.channel import FULL_SCALE_PS, Channel, Corner
-from agrvernier.measure import TARGET_STEP_PS
+from agrvernier.channel import Corner
 from agrvernier.mismatch import mismatch_header, nominal_header, quiet, sigma
 from agrvernier.ngspice import SimulationError
-from agrvernier.trim import search
 
 SEED = 1
 PAIRS = 64
 CLEAR_TO_PIN_NS = (0.2, 0.4, 0.7, 1.0, 2.0)
 TOLERANCE = 0.05
-IDEAL_RAIL_V = 1.0
 
 
 def pin_time(clear_to_pin_ns):
@@ -82,13 +79,7 @@ def main():
     nominal = replace(corner, header=nominal_header(corner.header))
 
     # TRIM
-    # As in model_mc: the code from chains on an ideal rail, the rail and well bias from one launch.
-    def chain_step(code):
-        bias = 0.065 + blocks.CODE_BIAS_V * code
-        return blocks.chain(nominal.header, nominal.netlist, nominal.vdd, IDEAL_RAIL_V, IDEAL_RAIL_V - bias,
-                            workdir / "trim", f"chain_code{code}").step_ps
-    code, _ = search(chain_step, TARGET_STEP_PS)
-    launch = Channel(nominal, workdir / "channel").launch(code, FULL_SCALE_PS)
+    code, launch = blocks.trimmed_launch(nominal, workdir)
     rail_v, well_v = launch.rail_v, launch.rail_v - launch.well_v
     print(f"trim_code = {code}")
     print(f"rail_v = {rail_v:.4f}")

@@ -7,13 +7,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from agrvernier import blocks, ngspice, sigmas
-from agrvernier.channel import FULL_SCALE_PS, Channel, Corner
-from agrvernier.measure import TARGET_STEP_PS
+from agrvernier.channel import Corner
 from agrvernier.mismatch import mismatch_header, nominal_header
 from agrvernier.model import ARRAYS, MODEL_SEED, Sigmas, draws, endpoint_inl, inl_3sigma, thresholds
-from agrvernier.trim import search
-
-IDEAL_RAIL_V = 1.0
 
 
 def main():
@@ -25,14 +21,7 @@ def main():
     nominal = replace(corner, header=nominal_header(corner.header))
 
     # TRIM ON THE BLOCKS
-    # The code comes from chains on an ideal rail, the rail, well bias and droop from one launch of
-    # the nominal channel at that code.
-    def chain_step(code):
-        bias = 0.065 + blocks.CODE_BIAS_V * code
-        return blocks.chain(nominal.header, nominal.netlist, nominal.vdd, IDEAL_RAIL_V, IDEAL_RAIL_V - bias,
-                            workdir / "trim", f"chain_code{code}").step_ps
-    code, _ = search(chain_step, TARGET_STEP_PS)
-    launch = Channel(nominal, workdir / "channel").launch(code, FULL_SCALE_PS)
+    code, launch = blocks.trimmed_launch(nominal, workdir)
     print(f"trim_code = {code}")
     print(f"rail_v = {launch.rail_v:.4f}")
     print(f"bias_v = {launch.well_v:.4f}")
