@@ -30,9 +30,14 @@ build/xschem/%.spice: xschem/%.sch
 
 rtl: build/rtl/vernier_encoder.vvp
 
+# ngspice's d_cosim (ivlng) runs the encoder on Icarus 13's runtime, which refuses a file compiled by
+# another version, so a different iverilog first on PATH stops the build here rather than every bench.
+IVERILOG ?= iverilog
 build/rtl/vernier_encoder.vvp: rtl/vernier_encoder.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
+	@$(IVERILOG) -V 2>&1 | head -n 1 | grep -q 'version 13\.' || \
+		{ echo "$(IVERILOG) is not Icarus Verilog 13: $$($(IVERILOG) -V 2>&1 | head -n 1)"; exit 1; }
+	$(IVERILOG) -g2012 -o $@ $<
 
 layout: build/layout/vernier_array.gds
 

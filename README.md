@@ -62,11 +62,14 @@ than the 200 ps the pins ask for, gives code 7, 10 and 7 at the centre of code 8
 array's own configuration (signoff/vernier_array.toml) passes DRC, LVS, extraction and its fault, and
 puts T1 on the array bench at 0.82, 0.85 and 0.78 LSB at tt, slow and fast at code 7.
 
-Runs on the schematic array, before it was drawn, are recorded in doc/design_notes.rst and
-doc/design_review.rst: over 30 fixed-seed mismatch samples at tt (`make channel-samples`) no code centre
-was off by more than 1 LSB, the step on a short chain of cells reached 8 +/- 0.5 ps at every corner and
-crossing (`make cell-chain`, `make crossings`), and the cell's, the edge captures' and the rail's
-mismatch runs. The design runs on one cell were not run again on the drawn cell.
+Design runs outside CI are recorded in doc/design_notes.rst and doc/design_review.rst. The runs on
+one cell were rerun on the drawn 42-device cell, extracted: the step on a short chain of cells reaches
+8 +/- 0.5 ps at tt and the four crossings (`make cell-chain`), the cell's mismatch run gives 0.69 ps a
+stage pair, 0.85 ps a tap path and 0.65 ps an arbiter at ss/85 C (`make cell-mismatch`), and the
+input offset settles within 0.4 ns of clear (`make input-recovery`). Over 30 fixed-seed mismatch
+samples at tt no code centre was off by more than 1 LSB (`make channel-samples`), on the schematic
+array before it was drawn; that run was not repeated on the drawn array. The edge captures' and the
+rail's mismatch runs are on their schematics.
 
 ## Pins
 
@@ -113,7 +116,7 @@ code for each corner comes from the project's trim search.
 
 ## Tools
 
-The project needs the sign-off command `signoff`, ngspice 45 with d_cosim and Icarus Verilog, xschem,
+The project needs the sign-off command `signoff`, ngspice 45 with d_cosim and Icarus Verilog 13 (the runtime that d_cosim loads), xschem,
 Magic, KLayout's Python module (for the layout picture) and the IHP SG13G2 PDK under $PDK_ROOT.
 `signoff run signoff/agrvernier.toml` runs every bench at the typical, slow and fast corners and holds
 each figure to its limit. `signoff run signoff/vernier_array.toml` checks the drawn array (DRC, LVS,
