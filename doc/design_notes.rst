@@ -1957,8 +1957,14 @@ CPU with the 42-device cell (928 devices in the deck) against 28.8 s with the 30
 *Crossings.* The trim at the slow corner's process and supply at 85 C gives code 8 and 8.33 ps, and at
 the fast corner's at -40 C code 3 and 8.16 ps (`signoff sim signoff/agrvernier.toml trim --corner slow
 --at temp=85` and `--corner fast --at temp=-40`, extracted array). The inl row at the first of these is
-inl_hot in CI. The channel, sweep, supply_step and power benches were not run at the crossings on the
-42-device cell.
+inl_hot in CI. On the 42-device cell, runs at both crossings started at
+nice 19 beside the clean-clone CI of 5104d3b, one thread each, and signoff stopped each run of sweep,
+supply_step and channel at its 120-minute time-out, so those rows have no figure there: the channel
+gave the right code at all 16 code centres at ss/85 C (code 8) and at codes 0 to 14 at ff/-40 C
+(code 3) before it stopped, and supply_step's regulated error was 0.082 LSB at ss/85 C. model_mc at
+ff/-40 C finished: 0.48, 0.53 and 0.51 LSB (three samples, sigma 0.46 a pair, 0.48 a tap path, 0.45
+an arbiter and 0.61 of input offset in the first). The sweep, supply_step and channel rows at the
+crossings stay listed (crossings_42 in signoff/pending).
 
 *Faults.* The arbiter's planted width fault (M19 at half its partner's width) no longer pushed inl past
 1 LSB from the lower baseline: model_mc at tt gave 0.78 and 0.71 LSB with it (two samples, nominal INL
@@ -1966,3 +1972,31 @@ inl_hot in CI. The channel, sweep, supply_step and power benches were not run at
 at tt gave 1.36 LSB (nominal INL 0.75 LSB). The arbiter's stack-node strap now runs 1 um into the NMOS
 row, so that it lands inside the faulted 2u device as well.
 
+
+CI with the split cell
+----------------------
+
+*Icarus on PATH.* The first clean-clone CI of b96b548 was run with /usr/bin first on PATH, to put the
+distribution's python3 first. That also put the distribution's Icarus 12 first, whose encoder file the
+Icarus 13 runtime of ngspice's d_cosim refused ("VVP input file 12.0 can not be run with run time
+version 13.0"), so every run of the channel bench failed and its rows gave no value. The Makefile now
+stops the encoder's build on any iverilog other than version 13, and the check on the distribution's
+python3 puts a folder that holds only a python3 link to /usr/bin/python3 first on PATH. The other
+benches of that run gave the figures of the run below.
+
+*Time.* The clean-clone CI of 5104d3b (`bash .ci/run`, eight cores, empty HOME, the distribution's
+python3 first on PATH) met every built row of agrvernier (19 of 23 row items, the four logic rows
+open) in 140.9 minutes of wall time and 845.6 CPU-minutes (user time), against 59.4 and 379.8 for
+b26bc2d; the faults check took 39.8 minutes and vernier_array passed (SIGNOFF PASS). Seven crossing runs (crossings, above) shared the machine at nice 19 and took
+idle cycles. The command benches' own CPU (cpu_s), in CPU-minutes: model_mc 174.3 (twelve samples,
+inl_hot's three included), channel 172.2, supply_step 142.2, sweep 117.5, model 62.8 and trim 14.2,
+683 in all against 310 for b26bc2d. The spec check alone took 99 minutes (5944 s). This is over the
+80 minutes held for the split cell as well as over the 30 that CI aims at (ci_budget in
+signoff/pending).
+
+*Machine.* The same launch deck (the trim's at tt and code 8, extracted array, `ngspice -b` on one
+thread) took 47.2 s of CPU alone on this machine today and 53 to 69 s with eight copies at once,
+against 32.6 s alone in the CPU record above, so a conversion here costs about 1.4 times as much CPU
+alone and about 2 times with the cores full. The 42-device cell's 13% a conversion and inl_hot's
+three samples explain part of the rest; the crossing runs at nice 19 added contention that was not
+measured apart. No bench was shortened to meet the time.

@@ -276,3 +276,83 @@ revised matching plan (RM rows). Each finding is kept below with the run that co
      - A short tap buffer stays between the line node and the arbiter, its load counted in the line.
      - cell mismatch run (stage pair and tap path)
      - closed: the arbiter takes a two-inverter tap, 94 ps long at tt
+   * - DA1
+     - serious
+     - model_mc at ss, 85 C, 1.08 V (three samples, extracted 30-device cell) gave 1.106, 1.051 and
+       0.950 LSB against the inl row's 1 LSB, while the locked slow corner (ss, -40 C) passed.
+     - The crossing is a row (inl_hot). The stage pair and tap path come down until inl and inl_hot
+       read at most 0.85 LSB in every sample.
+     - inl_hot in CI; cell mismatch run at ss/85 C
+     - met in the clean-clone CI of 5104d3b: inl_hot 0.73, 0.82 and 0.78 LSB (three samples, extracted 42-device cell), inl 0.62 to 0.69, 0.71 to 0.80 and 0.61 to 0.66 LSB at tt, slow and fast; every sample within 0.85 LSB
+   * - DA2
+     - serious
+     - The tap's four devices give 0.93 ps of the 1.15 ps tap sigma and the first inverters and pull-ups
+       most of the stage pair's, each at L = 0.25 um, where the kit's fixed 2 nm on L gives every
+       instance 0.8% of drive.
+     - Split the delay-carrying devices into separately drawn instances, each its own device in the
+       layout.
+     - cell mismatch run with each group's share; make devices
+     - 42-device cell: tap devices and pull-ups three each, first NMOS two each. The split alone left
+       the tap's first NMOS where it was (threshold against the line's edge) and brought the tap PMOS
+       from 0.81 to 0.54 ps at ss/85 C (design notes, matching at the hot slow crossing); make devices
+       finds 381 NMOS and 418 PMOS on both sides
+   * - DA3
+     - moderate
+     - The split adds devices to each of 19 drawn cells, and most of a conversion's CPU evaluates the
+       array, while CI already took 57 to 65 minutes.
+     - Time one conversion before and after, and hold the clean-clone CI within 80 minutes.
+     - one launch's CPU; clean-clone CI wall time (ci_budget)
+     - one full-scale launch at tt takes 32.6 s of CPU on the 42-device cell against 28.8 s on the 30-device cell (design notes); open: the clean-clone CI of 5104d3b took 140.9 minutes and 845.6 CPU-minutes, over the 80 minutes (ci_budget in signoff/pending)
+   * - DA4
+     - moderate
+     - The input paths' 0.4 ns from clear to the pin edge may sit on the slope of the captures'
+       recovery from reset.
+     - Sweep the input offset's sigma against the clear-to-pin time at slow and ss/85 C and set the
+       rule where it is within 5% of its settled value.
+     - make input-recovery (benches/input_recovery.py)
+     - input offset within 5% of its settled value from 0.4 ns on at slow (0.80 against 0.82 ps) and ss/85 C (0.97 against 1.01 ps), 4.1 and 2.6 ps at 0.2 ns; the pin rule stays 0.4 ns
+   * - DA5
+     - minor
+     - `.ci/run` installed numpy and pytest with the system's pip, which a distribution's own python3
+       refuses.
+     - A virtual environment under build/, first on PATH for the tests and benches.
+     - clean-clone CI with the distribution's python3 first on PATH and an empty HOME
+     - closed: `.ci/run` makes build/venv; the clean-clone CI of 5104d3b ran with the distribution's python3 (a folder holding only a link to /usr/bin/python3) first on PATH and an empty HOME
+   * - RM1
+     - serious
+     - The worked sum counted only the devices to be split, and the devices that stay single keep 0.68
+       ps of the tap path and 0.32 ps of the pair at tt.
+     - Each term is budgeted from its whole measured variance, split into length and width terms, area
+       terms and devices that stay single.
+     - cell mismatch run with each group's share at tt and ss/85 C
+     - budget and group shares before and after in the design notes (matching at the hot slow
+       crossing)
+   * - RM2
+     - serious
+     - The first gates' threshold sigma does not average with a split (2.5 to 3.2 mV against a line
+       edge near 8.6 mV/ps at tt), so the planned split gives inl_hot 0.83 to 0.96 LSB.
+     - More gate area on the first gates with the line's drive grown with it, and the arbiter and input
+       offset brought down in the same change (budget 0.74, 0.85, 0.5 and 1.0 ps at ss/85 C).
+     - model_mc at the slow corner at 85 C and at the three locked corners
+     - first gates' area and the line's drive grown by 1.5, arbiter input NMOS 8u and input PMOS 0.5u; at ss/85 C on the extracted cell 0.69 ps a pair, 0.85 a tap path, 0.65 an arbiter (cell mismatch run) and 1.22 to 1.32 ps of input offset (model_mc); inl and inl_hot within 0.85 LSB in every sample (DA1)
+   * - RM3
+     - moderate
+     - The full split adds 14 to 18 devices a cell and would take CI to 84 to 90 minutes.
+     - About eight added devices a cell, tap devices first, the rest from gate area.
+     - one conversion's CPU and the clean-clone CI's wall time
+     - 12 devices added a cell: the first NMOS drawn as two as well, which its 15u needed to fit the row; one launch costs 13% more CPU; CI still over 80 minutes (DA3)
+   * - RM4
+     - moderate
+     - The split's wiring may move the tt trim to code 9 and fail nominal_code.
+     - Re-centre the slow pull-up width, budget the wiring on each line node, rerun the trim and the
+       cell chain.
+     - trim (nominal_code); make cell-chain at the five points
+     - the wider devices shortened the step by about 1 ps at a fixed code, so the trim at tt lands on
+       code 7 with the slow pull-ups at 4.3u (three); the cell chain reaches 8 +/- 0.5 ps at tt and the
+       four crossings (extracted cell); the stacks add 1.2 fF on fout and 0.8 fF on sout
+   * - RM5
+     - minor
+     - The inl fault's patch no longer applies to the split cell.
+     - Rebase it in the same change.
+     - the faults check in CI
+     - rebased; half width no longer moved inl past 1 LSB (0.78 and 0.71 LSB at tt), so the fault draws M19 at a quarter of its partner's width (1.36 LSB at tt in one sample); caught by inl in the clean-clone CI of 5104d3b

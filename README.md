@@ -21,7 +21,7 @@ forward body bias that this gives trims the step at each corner.
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone of commit b26bc2d (`make test`, which runs `signoff run
+Figures from `bash .ci/run` on a clean clone of commit 5104d3b (`make test`, which runs `signoff run
 signoff/agrvernier.toml` and `signoff run signoff/vernier_array.toml`). Where a row is judged at
 several loads or codes, or over mismatch samples, the worst of them is given. The array is drawn, and
 every transistor row simulates its extracted netlist (capacitance only); the other blocks are
@@ -31,36 +31,39 @@ their reason.
 
 | row | limit | tt | slow | fast | source | bench |
 |---|---|---|---|---|---|---|
-| step | 6.5 to 9.5 ps after trim | 7.95 ps | 8.17 ps | 7.86 ps | extracted array | trim |
-| dnl | at most 0.6 LSB | 0.04 LSB | 0.05 LSB | 0.03 LSB | extracted array | sweep |
-| inl | at most 1 LSB at 3 sigma | 0.87 LSB | 0.92 LSB | 0.82 LSB | model, sigma from the extracted cell | model_mc |
+| step | 6.5 to 9.5 ps after trim | 7.68 ps | 7.87 ps | 8.18 ps | extracted array | trim |
+| dnl | at most 0.6 LSB | 0.03 LSB | 0.08 LSB | 0.05 LSB | extracted array | sweep |
+| inl | at most 1 LSB at 3 sigma | 0.69 LSB | 0.80 LSB | 0.66 LSB | model, sigma from the extracted cell | model_mc |
+| inl_hot | at most 1 LSB at 3 sigma, ss and 1.08 V at 85 C | | 0.82 LSB | | model, sigma from the extracted cell | model_mc |
 | code_error | at most 0.5 LSB | 0.02 LSB | 0.09 LSB | 0.08 LSB | extracted array | supply_step |
-| code_error_direct (stretch) | recorded | 0.95 LSB | 3.37 LSB | 2.27 LSB | extracted array | supply_step |
+| code_error_direct (stretch) | recorded | 1.06 LSB | 3.41 LSB | 2.46 LSB | extracted array | supply_step |
 | psrr | at least 20 dB at 10 MHz | 43.2 dB | 34.0 dB | 47.4 dB | schematic | psrr |
 | ldo_pm | at least 45 deg | 69.9 deg | 68.5 deg | 72.1 deg | schematic | ldo_ac |
-| supply_current | at most 80 uA | 48.7 uA | | | extracted array | power |
-| noise (stretch) | at most 0.5 LSB rms | 0.196 LSB | 0.197 LSB | 0.190 LSB | model, estimate from .noise of the extracted cell | model |
+| supply_current | at most 80 uA | 50.9 uA | | | extracted array | power |
+| noise (stretch) | at most 0.5 LSB rms | 0.180 LSB | 0.184 LSB | 0.163 LSB | model, estimate from .noise of the extracted cell | model |
 | function_tt | no wrong code at tt | 0 | | | extracted array | channel |
 | function | no wrong code | 0 | 0 | 0 | extracted array | channel |
-| function_mismatch | at most 1 LSB over 5 samples | 1 LSB (samples 0, 1, 0, 1, 1) | | | extracted array | channel |
+| function_mismatch | at most 1 LSB over 5 samples | 0 LSB (samples 0, 0, 0, 0, 0) | | | extracted array | channel |
 | fbb_low | at least 50 mV | 66.8 mV | 71.3 mV | 62.4 mV | schematic | bias |
 | fbb_high | at most 350 mV | 321.4 mV | 322.2 mV | 320.3 mV | schematic | bias |
-| nominal_code | 7 or 8 | 8 | | | extracted array | trim |
+| nominal_code | 7 or 8 | 7 | | | extracted array | trim |
 | well_buffer_pm | at least 45 deg | 89.3 deg | 88.0 deg | 89.7 deg | schematic | bias_ac |
-| startup | at most 10 us | 2.44 us | 2.70 us | 2.15 us | extracted array | startup |
-| rail | 0.97 to 1.03 V | 1.001 V | 0.992 V | 1.006 V | extracted array | startup |
-| startup_fbb | at most 350 mV | 321.4 mV | 322.2 mV | 318.9 mV | extracted array | startup |
+| startup | at most 10 us | 2.46 us | 2.72 us | 2.17 us | extracted array | startup |
+| rail | 0.97 to 1.03 V | 1.001 V | 0.992 V | 1.005 V | extracted array | startup |
+| startup_fbb | at most 350 mV | 321.4 mV | 322.2 mV | 318.2 mV | extracted array | startup |
 | model_agreement | at most 0.5 LSB | 0 LSB | 0 LSB | 0 LSB | model against the extracted array | model |
 | logic_bench, logic_reset, logic_route, logic_slack | none failing, no negative slack | pending | | | RTL and flow (not built) | |
 
-The trim search sets the bias code to 8 at tt, 11 at slow and 3 at fast. The channel bench also gives
-the rail droop within a conversion (28, 24 and 33 mV at tt, slow and fast) and runs one full-scale
-conversion at the shortest timing at each corner, which gives code 15. A stop pulse of 60 ps, narrower
-than the 200 ps the pins ask for, gives code 7, 10 and 7 at the centre of code 8 at tt, slow and fast
-(listed). The sweep gives an end-point INL with no mismatch of 0.05, 0.06 and 0.03 LSB, within the
-0.1 LSB of the mismatch budget, and the power bench 8.8 pC from the rail per conversion at tt. The
-array's own configuration (signoff/vernier_array.toml) passes DRC, LVS, extraction and its fault, and
-puts T1 on the array bench at 0.82, 0.85 and 0.78 LSB at tt, slow and fast at code 7.
+The inl row's samples read 0.62, 0.69 and 0.66 LSB at tt, 0.71, 0.80 and 0.76 at slow and 0.61, 0.66
+and 0.64 at fast, and inl_hot's 0.73, 0.82 and 0.78 LSB. The trim search sets the bias code to 7 at
+tt, 10 at slow and 1 at fast. The channel bench also gives the rail droop within a conversion (36, 30
+and 42 mV at tt, slow and fast) and runs one full-scale conversion at the shortest timing at each
+corner, which gives code 15. A stop pulse of 60 ps, narrower than the 200 ps the pins ask for, gives
+code 7, 16 and 7 at the centre of code 8 at tt, slow and fast, and 150 ps gives 8 at each (listed). The
+sweep gives an end-point INL with no mismatch of 0.04, 0.09 and 0.04 LSB, within the 0.1 LSB of the
+mismatch budget, and the power bench 10.9 pC from the supply through the rail per conversion at tt. The array's own
+configuration (signoff/vernier_array.toml) passes DRC, LVS, extraction and its fault, and puts T1 on
+the array bench at 0.87, 0.89 and 0.87 LSB at tt, slow and fast at code 7.
 
 Design runs outside CI are recorded in doc/design_notes.rst and doc/design_review.rst. The runs on
 one cell were rerun on the drawn 42-device cell, extracted: the step on a short chain of cells reaches
@@ -92,8 +95,8 @@ reset, both lines are low and every arbiter rests with both outputs high. The no
 with start and stop low, and the first rising edge on each input sets its latch, which holds its line
 high for the rest of the conversion. therm is read from 5 ns after stop until clear rises again.
 
-A conversion draws about 9.6 pC from the rail at tt (power bench). About 6 pC of it is drawn while
-the lines run, which droops the rail by about 32 mV within the conversion (channel bench), and the rest
+A conversion draws about 10.9 pC from the supply through the rail at tt (power bench). Part of it is
+drawn while the lines run, which droops the rail by about 36 mV within the conversion (channel bench), and the rest
 when clear rises. The reset's share must settle before the next start, so the timing has two minimums:
 
 | rule | minimum |
