@@ -2000,3 +2000,12 @@ against 32.6 s alone in the CPU record above, so a conversion here costs about 1
 alone and about 2 times with the cores full. The 42-device cell's 13% a conversion and inl_hot's
 three samples explain part of the rest; the crossing runs at nice 19 added contention that was not
 measured apart. No bench was shortened to meet the time.
+
+*Stop pulse of 60 ps at slow.* The channel bench's 60 ps stop pulse at the centre of code 8 gave code
+16 at slow in the clean-clone CI of 5104d3b, against 10 on the 30-device cell (2f96c6c). In that run
+(channel/slow/027_pulse60) the pins' half-level crossings sit 66.9 ps apart (1.052 and 1.119 ns) and
+all 16 therm bits end high, so the stop capture never launched the fast line: the narrow pulse no
+longer sets the stop latch at ss/-40 C. The captures' drivers grew from 3.2u to 5u and the line-start
+cell's first NMOS from 10u to 15u in the same change; which of them costs the margin was not run
+apart. 150 ps gives code 8 at every corner, and the pins ask for at least 200 ps; the case stays
+listed (stop_pulse_60ps in signoff/pending).
