@@ -1,6 +1,7 @@
 import os
 import re
 import resource
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -176,6 +177,13 @@ class Channel:
         self.cpu = 0.0
         self.launches = {}
         self.nodes = {}
+        self.lock = threading.Lock()
+
+    def folder(self, label):
+        """A numbered run folder of its own, also when conversions run side by side."""
+        with self.lock:
+            self.runs += 1
+            return self.workdir / f"{self.runs:03d}_{label}"
 
     @property
     def rail(self):
@@ -257,10 +265,10 @@ class Channel:
             run = single(0.0, LAUNCH_TAIL_NS)
             deck = self.deck(code, run, ["print all"], supply, therm_high=therm_high, extra=extra,
                              analysis="op", title="operating point")
-            self.runs += 1
+            folder = self.folder("operating_point")
             before = cpu_seconds()
             try:
-                log = ngspice.run_log(deck, self.workdir / f"{self.runs:03d}_operating_point", "operating_point")
+                log = ngspice.run_log(deck, folder, "operating_point")
             except ngspice.SimulationError as error:
                 failures.append(str(error))
                 continue
@@ -332,10 +340,10 @@ class Channel:
         failures = []
         for aid in RETRY_AIDS:
             deck = build(**aid)   # settles the channel first where its code is new
-            self.runs += 1
+            folder = self.folder(label)
             before = cpu_seconds()
             try:
-                return ngspice.run(deck, self.workdir / f"{self.runs:03d}_{label}", label, expected)
+                return ngspice.run(deck, folder, label, expected)
             except ngspice.SimulationError as error:
                 failures.append(str(error))
             finally:

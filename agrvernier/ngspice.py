@@ -1,3 +1,5 @@
+import fcntl
+import hashlib
 import os
 import re
 import subprocess
@@ -6,6 +8,12 @@ from pathlib import Path
 MARK = "@@"
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 VALUE_LINE = re.compile(r"^@@\s+(\S+)\s+(\S+)\s*$")
+
+# Finished runs, by the deck's text and the content of every file it names. ngspice on one thread gives
+# the same log for the same deck, so a deck that another bench or sample has already run (the trim
+# chains, the launches and the nominal parameters of each corner) is read back, not run again.
+CACHE = Path(__file__).resolve().parent.parent / "build" / "ngspice_cache"
+PATH_TOKEN = re.compile(r"[^\s'\"=]*/[^\s'\"=]+")
 
 
 class SimulationError(RuntimeError):
@@ -94,18 +102,60 @@ def node_voltages(text):
     return nodes
 
 
-def run(deck, workdir, name, expected, minutes=30):
+def run(deck, workdir, name, expected, minutes=30, cache=None):
     """Run one deck in batch mode in its own folder and return the reported values."""
-    return read_values(run_log(deck, workdir, name, minutes), expected)
+    return read_values(run_log(deck, workdir, name, minutes, cache), expected)
 
 
-def run_log(deck, workdir, name, minutes=30):
-    """Run one deck in batch mode in its own folder and return its checked log."""
+def deck_key(deck, init, workdir):
+    """Hash of the deck, its .spiceinit and the content of every file that either names (models,
+    included netlists, the encoder's compiled file), so that a changed file is a new deck."""
+    digest = hashlib.sha256()
+    for text in (init, deck):
+        digest.update(text.encode())
+        for token in sorted(set(PATH_TOKEN.findall(text))):
+            path = Path(workdir) / token
+            if path.is_file():
+                digest.update(token.encode())
+                digest.update(hashlib.sha256(path.read_bytes()).digest())
+    return digest.hexdigest()
+
+
+def run_log(deck, workdir, name, minutes=30, cache=None):
+    """Run one deck in batch mode in its own folder and return its checked log.
+
+    A deck that has already run cleanly, here or in another bench, gives that run's log. The first
+    caller of a deck holds its lock while it runs, so a second caller waits rather than running it
+    again; a failed run is not kept, and the next caller runs the deck itself.
+    """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(spiceinit())
+    init = spiceinit()
+    (workdir / ".spiceinit").write_text(init)
     path = workdir / f"{name}.cir"
     path.write_text(deck)
+    cache = Path(cache or CACHE)
+    cache.mkdir(parents=True, exist_ok=True)
+    key = deck_key(deck, init, workdir)
+    with open(cache / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        kept = cache / f"{key}.log"
+        if kept.is_file():
+            log = kept.read_text()
+            (workdir / f"{name}.log").write_text(log)
+            (workdir / "cached").write_text(f"log read from {kept}, run first in "
+                                            f"{(cache / f'{key}.from').read_text()}\n")
+            check_log(log)
+            return log
+        log = _run(workdir, path, name, minutes)
+        (cache / f"{key}.from").write_text(str(workdir))
+        partial = cache / f"{key}.part"
+        partial.write_text(log)
+        partial.replace(kept)
+        return log
+
+
+def _run(workdir, path, name, minutes):
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True,
                               text=True, timeout=minutes * 60)

@@ -1,10 +1,12 @@
+import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from agrvernier.channel import FULL_SCALE_PS, Channel, Corner, thresholds_from_launches
+from agrvernier.channel import FULL_SCALE_PS, Channel, Corner, cpu_seconds, thresholds_from_launches
 from agrvernier.measure import code_centres
 
 # Listed cases: stop pulses narrower than the 200 ps the pins ask for
@@ -13,6 +15,9 @@ PULSE_CODE = 8
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--jobs", type=int, default=1, help="conversions run side by side, one ngspice thread each")
+    jobs = parser.parse_args().jobs
     corner = Corner.from_signoff()
     channel = Channel(corner, os.environ["SIGNOFF_DIR"])
     nominal = not corner.seed
@@ -28,19 +33,29 @@ def main():
     print(f"t1_ps = {thresholds[0]:.3f}")
     print(f"t16_ps = {full_scale:.3f}")
 
+    # CONVERSIONS
+    # The launches above settled the channel at this code, so the conversions share nothing but
+    # that answer and can run side by side.
+    centres = code_centres(full_scale)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        running = [(expected, pool.submit(channel.convert, code, interval, encoder=True, label=f"centre{expected}"))
+                   for expected, interval in enumerate(centres)]
+        if nominal:
+            shortest = pool.submit(channel.convert, code, centres[15], encoder=True, shortest_timing=True,
+                                   label="shortest")
+            pulses = [(width, pool.submit(channel.convert, code, centres[PULSE_CODE], stop_width_ps=width,
+                                          label=f"pulse{width}"))
+                      for width in PULSE_WIDTHS_PS]
+        conversions = [(expected, result.result()) for expected, result in running]
+
     # CODE CENTRES THROUGH THE ENCODER
-    conversions = []
-    for expected, interval in enumerate(code_centres(full_scale)):
-        result = channel.convert(code, interval, encoder=True, label=f"centre{expected}")
-        conversions.append((expected, result))
+    for expected, result in conversions:
         print(f"code_at_{expected} = {result.code}")
 
     # SHORTEST TIMING
     if nominal:
-        expected = 15
-        result = channel.convert(code, code_centres(full_scale)[expected], encoder=True,
-                                 shortest_timing=True, label="shortest")
-        conversions.append((expected, result))
+        result = shortest.result()
+        conversions.append((15, result))
         print(f"shortest_code = {result.code}")
         print(f"shortest_rail_v = {result.rail_start_v:.4f}")
 
@@ -52,13 +67,11 @@ def main():
 
     # NARROW STOP PULSES
     if nominal:
-        interval = code_centres(full_scale)[PULSE_CODE]
-        for width in PULSE_WIDTHS_PS:
-            result = channel.convert(code, interval, stop_width_ps=width, label=f"pulse{width}")
-            print(f"pulse{width}_code = {result.ones}")
+        for width, result in pulses:
+            print(f"pulse{width}_code = {result.result().ones}")
 
     print(f"runs = {channel.runs}")
-    print(f"cpu_s = {channel.cpu:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -33,13 +33,51 @@ echo "@@ half $&half"
 .endc
 .end
 """
-    assert run(deck, tmp_path, "divider", ["half"])["half"] == pytest.approx(0.75)
+    assert run(deck, tmp_path, "divider", ["half"], cache=tmp_path / "cache")["half"] == pytest.approx(0.75)
+
+
+DIVIDER = """divider
+.include {}
+v1 a 0 1.0
+r1 a b 1k
+.control
+op
+let half = v(b)
+echo "@@ half $&half"
+.endc
+.end
+"""
+
+
+def test_run_reads_back_a_deck_that_has_run(tmp_path):
+    lower = tmp_path / "lower.spice"
+    lower.write_text("r2 b 0 3k\n")
+    deck = DIVIDER.format(lower)
+    cache = tmp_path / "cache"
+    assert run(deck, tmp_path / "first", "divider", ["half"], cache=cache)["half"] == pytest.approx(0.75)
+    assert not (tmp_path / "first" / "cached").exists()
+    # The same deck in another folder is read back, and says where it ran
+    assert run(deck, tmp_path / "second", "divider", ["half"], cache=cache)["half"] == pytest.approx(0.75)
+    assert str(tmp_path / "first") in (tmp_path / "second" / "cached").read_text()
+    # A changed included file is a new deck: 1k over 1k halves the volt
+    lower.write_text("r2 b 0 1k\n")
+    assert run(deck, tmp_path / "third", "divider", ["half"], cache=cache)["half"] == pytest.approx(0.5)
+    assert not (tmp_path / "third" / "cached").exists()
+
+
+def test_run_keeps_no_failed_deck(tmp_path):
+    deck = "broken\nv1 a 0 1.0\nr1 a b nosuchvalue\n.control\nop\n.endc\n.end\n"
+    cache = tmp_path / "cache"
+    for folder in ("first", "second"):
+        with pytest.raises(SimulationError):
+            run(deck, tmp_path / folder, "broken", ["half"], cache=cache)
+    assert not list(cache.glob("*.log"))
 
 
 def test_run_fails_on_a_broken_deck(tmp_path):
     deck = "broken\nv1 a 0 1.0\nr1 a b nosuchvalue\n.control\nop\n.endc\n.end\n"
     with pytest.raises(SimulationError):
-        run(deck, tmp_path, "broken", ["half"])
+        run(deck, tmp_path, "broken", ["half"], cache=tmp_path / "cache")
 
 
 def test_check_log_passes_a_homotopy_step_that_the_next_one_recovers():
