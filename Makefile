@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CHAIN_POINTS := "tt" "slow" "slow --at temp=85" "fast --at temp=-40" "fast"
 
 .PHONY: all netlists rtl layout devices layout-picture test signoff codes cell-chain array-corners cell-mismatch capture-mismatch \
-	input-recovery rail-mismatch channel-samples crossings clean
+	input-recovery rail-mismatch channel-samples crossings ldo-gain plots clean
 
 all: netlists rtl layout
 
@@ -64,13 +64,17 @@ test: netlists rtl layout devices
 signoff: netlists rtl layout
 	signoff run $(CONFIG)
 
-# trim at tt, then one conversion at each of the 16 code centres through the encoder
+# trim at tt, then one conversion at each of the 16 code centres through the encoder, the
+# conversions spread over the cores
+JOBS ?= $(shell nproc)
 codes: netlists rtl
-	signoff sim $(CONFIG) channel --corner tt --samples 0
+	signoff sim -D channel_jobs=$(JOBS) $(CONFIG) channel --corner tt --samples 0
 
-# step at codes 0, 7 and 15 on a short chain of cells, at tt and the four crossings of ss and ff with -40 and 85 C
+# step at codes 0, 7 and 15 on a short chain of cells, at tt and the four crossings of ss and ff with -40 and 85 C,
+# each point in build/cell_chain/POINT (tt, slow, slow_temp85, fast_temp-40, fast)
 cell-chain: netlists
-	@for point in $(CHAIN_POINTS); do signoff sim $(CONFIG) cell_chain --corner $$point || exit 1; done
+	@for point in $(CHAIN_POINTS); do name=$$(echo "$$point" | sed 's/ --at /_/; s/=//'); \
+		signoff sim $(CONFIG) cell_chain --corner $$point --out build/cell_chain/$$name || exit 1; done
 
 # T1 and the arrival difference at cell 1 against the pin interval, at each corner
 array-corners: netlists
@@ -100,6 +104,19 @@ rail-mismatch: netlists
 # codes at the 16 centres over 30 fixed-seed mismatch samples at tt
 channel-samples: netlists rtl
 	signoff sim $(CONFIG) channel --corner tt --samples 30 -j 6 --out build/channel_samples
+
+# the rail's loop gain at tt at each load of the ldo_pm row, with the curve in each run's loop_gain.txt
+ldo-gain: netlists
+	signoff sim $(CONFIG) ldo_ac --corner tt -j 2 --out build/ldo_gain
+
+# datasheet curves in doc/ from the runs below (matplotlib in build/venv, on PATH as for make codes)
+SWEEP_RUN ?= build/signoff/agrvernier
+CHAIN_RUN ?= build/cell_chain
+LDO_RUN ?= build/ldo_gain
+plots:
+	python3 doc/plots.py step $(CHAIN_RUN)
+	python3 doc/plots.py loop-gain $(LDO_RUN)
+	python3 doc/plots.py transfer $(SWEEP_RUN)
 
 # each block's shortest bench once at each crossing of the specification's ranges
 CROSSINGS := ss_hot_low ff_cold_high ff_hot_low ff_passives_wcs ss_passives_bcs

@@ -22,6 +22,10 @@ ac dec 40 1k 10g
 let loop = -v(fb_tap)/v(fb_in)
 let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)
+* Curve for the datasheet's loop-gain plot (doc/plots.py), in the run's folder
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt loop_db loop_phase
 let loop_real = real(loop)
 meas ac loop_gain_db find loop_db at=1k
 meas ac loop_real_low find loop_real at=1k

@@ -2009,3 +2009,59 @@ longer sets the stop latch at ss/-40 C. The captures' drivers grew from 3.2u to 
 cell's first NMOS from 10u to 15u in the same change; which of them costs the margin was not run
 apart. 150 ps gives code 8 at every corner, and the pins ask for at least 200 ps; the case stays
 listed (stop_pulse_60ps in signoff/pending).
+
+
+CI within the refusal limit
+---------------------------
+
+*Failure.* The landing CI of the commits up to 3f12f1a was stopped at its 7200 s limit. It had
+printed the whole spec check of agrvernier and was still in the faults check, so nothing of that work
+landed. On this machine the same CI took 140.9 minutes, of which the inl fault's nine model_mc runs
+took most of the 39.8 minutes of the faults check.
+
+*Fault on the shortest row.* A planted fault reruns its row at each of the row's corners and samples.
+The arbiter's width fault (tests/faults/arbiter_quarter_width.patch) is now caught by inl_hot, the
+same model_mc figure at the slow corner's process and supply at 85 C, with three runs in place of
+nine. On a patched copy, `signoff sim signoff/agrvernier.toml model_mc --corner slow --at temp=85
+--samples 3 -j 3` gave 1.79, 1.80 and 1.81 LSB against the 1 LSB limit (nominal INL 1.03 LSB, arbiter
+sigma 0.86 to 1.08 ps), in 4 min 45 s of wall time alone on the machine.
+
+*Runs read back.* The trim, channel, sweep and supply_step benches each trim the same nominal
+channel at each corner and launch it at the same codes, and every one of those decks is the same
+text. agrvernier/ngspice.py now keeps the log of each clean run under build/ngspice_cache, keyed by
+the deck, its .spiceinit and the content of every file that either names (models, included
+netlists, the encoder's compiled file). A later run of the same deck reads that log and leaves a
+note in its folder naming the run that made it. The first caller holds the deck's lock while it
+runs, so a bench that needs the same deck waits rather than running it twice. A failed run is not
+kept. The model_mc samples do not share their nominal runs, because each sample's header keeps its
+seed and the mismatch sections of the resistors and capacitors, so their launches differ in the rail
+and the well (rail 0.9938 to 0.9953 V over three samples at ss/85 C).
+
+*Per-sample CPU.* One model_mc sample at tt took 303 s of CPU alone (`signoff sim
+signoff/agrvernier.toml model_mc --corner tt --samples 2 -j 2`): 105 s for the trim chains, the
+launch and the nominal parameters, 40 s for the stage-pair chains, 60 s for the 64 arbiters and 97 s
+for the 64 input paths.
+
+
+The encoder's bench, reset test and flow
+----------------------------------------
+
+The logic bench (benches/logic.py) writes its vectors from the model in each run: the word at the
+middle of each code 0 to 16 from a nominal parameter set with an 8 ps step, 30 words with a single
+bubble next to the transition (a 0 below the top 1 from code 2, a 1 above the first 0 up to code
+14), and the all-ones over-range word. tests/bench/vernier_encoder_tb.sv sends them back to back and
+again after idle cycles with sample low, and checks code and valid at each (142 checks). The reset
+test (tests/bench/vernier_encoder_reset_tb.sv) holds therm and sample unknown through reset and
+idle cycles, and applies a second reset between clock edges, and counts unknown or floating output
+bits at each of its 24 checks. `signoff sim signoff/agrvernier.toml logic` gave 0 failures and 0
+unknowns. The planted fault tests/faults/encoder_highest_bit.patch takes the code from the highest
+set bit, which passes clean words and fails 91 of the 142 checks.
+
+The flow (benches/flow.py, flow/) runs the stock ORFS flow for ihp-sg13g2 on the encoder at a 5 ns
+clock with the slow and fast Liberty, the kit's track pitches and no decap fill. Yosys's own reader
+stops on the ones-count function, so synthesis reads the RTL through slang. `signoff sim
+signoff/agrvernier.toml flow` gave no routing or antenna violation and slacks of 1.795 ns (setup)
+and 0.462 ns (hold) at slow and 3.396 and 0.164 ns at fast, with a 5% derate, in about 105 s of
+wall time. Both corners are timed on the flow's one extraction, with the platform's nominal RC rules,
+which is the only set the platform has. The router does not check the via layers' LEF58 enclosure
+rules (DRT-0349), and the flow runs no KLayout DRC.

@@ -26,8 +26,10 @@ signoff/agrvernier.toml` and `signoff run signoff/vernier_array.toml`). Where a 
 several loads or codes, or over mismatch samples, the worst of them is given. The array is drawn, and
 every transistor row simulates its extracted netlist (capacitance only); the other blocks are
 schematics with estimated wire loads. The model's rows take their parameters from runs of the drawn
-array and cell and of the edge-capture schematic at each corner (doc/design_notes.rst). Rows without a bench stand in signoff/pending with
-their reason.
+array and cell and of the edge-capture schematic at each corner (doc/design_notes.rst). The logic
+rows come from `signoff sim signoff/agrvernier.toml logic` and `signoff sim signoff/agrvernier.toml
+flow`. The datasheet for integration, with the bias code for each corner, the area, the timing rules,
+the crossings and the main curves, is doc/datasheet.rst.
 
 | row | limit | tt | slow | fast | source | bench |
 |---|---|---|---|---|---|---|
@@ -52,7 +54,10 @@ their reason.
 | rail | 0.97 to 1.03 V | 1.001 V | 0.992 V | 1.005 V | extracted array | startup |
 | startup_fbb | at most 350 mV | 321.4 mV | 322.2 mV | 318.2 mV | extracted array | startup |
 | model_agreement | at most 0.5 LSB | 0 LSB | 0 LSB | 0 LSB | model against the extracted array | model |
-| logic_bench, logic_reset, logic_route, logic_slack | none failing, no negative slack | pending | | | RTL and flow (not built) | |
+| logic_bench | no wrong output | 0 (142 vectors) | | | RTL, Icarus | logic |
+| logic_reset | no unknown output bit after reset | 0 (24 checks) | | | RTL, Icarus | logic |
+| logic_route | no violation after detailed routing | 0 | | | ORFS layout of vernier_encoder | flow |
+| logic_slack | no negative slack at slow and fast, 5% derate | 0.164 ns (hold at fast) | | | ORFS layout of vernier_encoder | flow |
 
 The inl row's samples read 0.62, 0.69 and 0.66 LSB at tt, 0.71, 0.80 and 0.76 at slow and 0.61, 0.66
 and 0.64 at fast, and inl_hot's 0.73, 0.82 and 0.78 LSB. The trim search sets the bias code to 7 at
@@ -120,7 +125,9 @@ code for each corner comes from the project's trim search.
 ## Tools
 
 The project needs the sign-off command `signoff`, ngspice 45 with d_cosim and Icarus Verilog 13 (the runtime that d_cosim loads), xschem,
-Magic, KLayout's Python module (for the layout picture) and the IHP SG13G2 PDK under $PDK_ROOT.
+Magic, KLayout's Python module (for the layout picture), OpenROAD-flow-scripts under $FLOW_HOME with
+Yosys's slang front end (for the encoder's flow), matplotlib (for the datasheet's curves) and the IHP
+SG13G2 PDK under $PDK_ROOT.
 `signoff run signoff/agrvernier.toml` runs every bench at the typical, slow and fast corners and holds
 each figure to its limit. `signoff run signoff/vernier_array.toml` checks the drawn array (DRC, LVS,
 extraction) and holds its T1 on the array bench, extracted, at the same corners. Only a last line of SIGNOFF PASS means
@@ -144,7 +151,12 @@ PATH="$PWD/build/venv/bin:$PATH" make codes
 ```
 
 The packages go into a virtual environment because a distribution's own python3 refuses a system-wide
-pip install. `.ci/run` makes the same environment.
+pip install. `.ci/run` makes the same environment. `make codes` runs its 16 code-centre conversions and
+the three listed conversions side by side, one ngspice thread each, on as many workers as `nproc` gives
+(`make codes JOBS=N` sets the count). On this machine it took 10 min 52 s with its 28 runs one after
+another, and 5 min 4 s with eight workers (26 runs, while two other jobs of two cores each shared the
+machine). In CI the channel bench keeps one worker, because signoff already runs the benches side by
+side.
 
 Design runs outside CI:
 
@@ -154,7 +166,9 @@ Design runs outside CI:
 | `make layout` | the array's layout in build/layout/ (Magic, layout/vernier_array.tcl) |
 | `make devices` | extraction, then the extracted array's device count and sizes against the schematic (also run by `make test`) |
 | `make layout-picture` | doc/vernier_array_layout.png from the GDS (doc/plot_layout.py) |
-| `make cell-chain` | step at codes 0, 7 and 15 on a short chain of cells, at tt and the four crossings of ss and ff with -40 and 85 C |
+| `make ldo-gain` | the LDO's loop gain at tt at each load, with the curve in each run's folder |
+| `make plots` | the datasheet's curves in doc/ from a sign-off run, the cell-chain runs and the loop-gain run (doc/plots.py) |
+| `make cell-chain` | step at codes 0, 7 and 15 on a short chain of cells, at tt and the four crossings of ss and ff with -40 and 85 C, each in build/cell_chain/ |
 | `make array-corners` | T1 and the arrival difference at cell 1's arbiter for a 60 ps interval at the pins, at each corner |
 | `make cell-mismatch` | stage-pair, tap-path and arbiter sigma with each device group's share, at tt and ss/85 C (16 fixed seeds) |
 | `make capture-mismatch` | the two edge captures' output-arrival sigma with each device's share, at tt and ss/85 C |
@@ -173,7 +187,8 @@ Design runs outside CI:
 | benches/ | ngspice benches, one per row group, and the design runs; benches/include/ holds the parts that several benches share |
 | layout/ | the Magic script that draws the array |
 | rtl/ | vernier_encoder |
+| flow/ | the encoder's ORFS configuration and constraints |
 | agrvernier/ | deck builder, trim search and measurements for the conversion benches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design notes |
-| tests/ | unit tests of the measurements, and planted faults |
+| doc/ | datasheet, design review table and design notes, and the scripts that draw their pictures |
+| tests/ | unit tests of the measurements, the encoder's testbenches (tests/bench/), and planted faults |
