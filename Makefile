@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CHAIN_POINTS := "tt" "slow" "slow --at temp=85" "fast --at temp=-40" "fast"
 
 .PHONY: all netlists rtl layout devices layout-picture test signoff codes cell-chain array-corners cell-mismatch capture-mismatch \
-	input-recovery rail-mismatch channel-samples crossings ldo-gain plots clean
+	input-recovery rail-mismatch channel-samples crossings ldo-gain ldo-loop plots clean
 
 all: netlists rtl layout
 
@@ -109,10 +109,15 @@ channel-samples: netlists rtl
 ldo-gain: netlists
 	signoff sim $(CONFIG) ldo_ac --corner tt -j 2 --out build/ldo_gain
 
+# the same from voltage and current injection together, at tt and at ss/85 C and ff/-40 C
+ldo-loop: netlists
+	@for corner in tt ss_hot_low ff_cold_high; do signoff sim benches/crossings.toml ldo_loop --corner $$corner \
+		--at iload=0,1e-5,5e-5 -j 2 --out build/ldo_loop$$([ $$corner = tt ] || echo _$$corner) || exit 1; done
+
 # datasheet curves in doc/ from the runs below (matplotlib in build/venv, on PATH as for make codes)
 SWEEP_RUN ?= build/signoff/agrvernier
 CHAIN_RUN ?= build/cell_chain
-LDO_RUN ?= build/ldo_gain
+LDO_RUN ?= build/ldo_loop
 plots:
 	python3 doc/plots.py step $(CHAIN_RUN)
 	python3 doc/plots.py loop-gain $(LDO_RUN)

@@ -469,10 +469,12 @@ nearest.
 .. image:: cell_chain_step.png
    :width: 80%
 
-The LDO's loop gain at tt at no load, 10 uA and 50 uA, with the loop broken by a voltage source at
-the feedback tap (`make ldo-gain`, schematic). The crossover lies at 1.4 to 5.8 MHz with 70 to 86 deg of
-margin. Above about 20 MHz the curve rises again to about +7 dB, which the single voltage break
-does not separate from feed-forward through the loop (signoff/pending, ldo_loop_break).
+The LDO's loop gain at tt at no load, 10 uA and 50 uA, from voltage and current injection together
+at the feedback tap (`make ldo-loop`, schematic). The crossover lies at 1.4 to 6.0 MHz with 67 to 85
+deg of margin, and above ten times the crossover the gain stays below -22 dB. At ss/85 C the margin is
+76.9 deg and at ff/-40 C 56.4 deg at 50 uA, each the lowest of its three loads. The ldo_pm row's
+bench breaks the loop with a voltage source alone, which reads the margin up to 3.6 deg higher
+(signoff/pending, ldo_pm_break).
 
 .. image:: ldo_loop_gain.png
    :width: 80%

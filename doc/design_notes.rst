@@ -2065,3 +2065,42 @@ and 0.462 ns (hold) at slow and 3.396 and 0.164 ns at fast, with a 5% derate, in
 wall time. Both corners are timed on the flow's one extraction, with the platform's nominal RC rules,
 which is the only set the platform has. The router does not check the via layers' LEF58 enclosure
 rules (DRT-0349), and the flow runs no KLayout DRC.
+
+
+LDO loop gain by double injection
+---------------------------------
+
+*Finding.* The curve that ldo_ac writes (`make ldo-gain`, tt, schematic) falls to -14 to -23 dB near 11
+to 21 MHz and then rises through 0 dB again near 115 MHz to about +6.7 dB at -357 deg. With a single
+voltage source in series at the feedback tap, the ratio of the two sides' voltages also carries
+signal that passes forward through the OTA's and the pass device's capacitances, so above the
+crossover it need not be the loop gain.
+
+*Run.* benches/ldo_loop.spice injects a voltage and then a current at the same break in two AC
+analyses and combines the two ratios as T = (Tv Ti - 1)/(Tv + Ti + 2), which holds whatever the
+impedances on either side (`make ldo-loop`, benches/crossings.toml, schematic). The low-frequency gain
+equals the voltage break's to 0.001 dB (37.06 dB at tt and no load). Above ten times the crossover
+the gain stays below -21 dB at tt, ss/85 C and ff/-40 C at every load, so the rise was feed-forward.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point, load
+     - crossover (MHz)
+     - margin, double injection (deg)
+     - margin, voltage break (deg)
+   * - tt, 0 / 10 / 50 uA
+     - 1.40 / 2.57 / 6.04
+     - 85.3 / 80.6 / 67.3
+     - 86.0 / 81.8 / 69.9
+   * - ss 85 C 1.08 V, 0 / 10 / 50 uA
+     - 0.81 / 1.54 / 3.71
+     - 89.1 / 85.7 / 76.9
+     - 78.8 at the worst load
+   * - ff -40 C 1.32 V, 0 / 10 / 50 uA
+     - 2.53 / 4.41 / 9.59
+     - 81.2 / 74.3 / 56.4
+     - 59.95 at the worst load
+
+The voltage break reads the margin up to 3.6 deg high at the heaviest load. Every figure meets 45 deg
+and the 55 deg design target. The ldo_pm row still judges ldo_ac (ldo_pm_break in signoff/pending).

@@ -72,8 +72,9 @@ revised matching plan (RM rows). Each finding is kept below with the run that co
      - moderate
      - A short stop pulse leaves the edge latch balanced.
      - Stop pulses of at least 200 ps.
-     - channel bench cases at the centre of code 8: 150 ps gives 8 at every corner, 60 ps (now a triangle
-       60 ps wide at half level) gives 7, 10 and 7 at tt, slow and fast, listed as stop_pulse_60ps
+     - channel bench cases at the centre of code 8: 150 ps gives 8 at every corner, 60 ps (a triangle
+       60 ps wide at half level) gives 7, 16 and 7 at tt, slow and fast on the 42-device cell (at slow
+       the stop latch is not set), listed as stop_pulse_60ps
      - 200 ps rule stands; 60 ps case listed
    * - DR9
      - moderate

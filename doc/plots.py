@@ -103,7 +103,7 @@ def read_chain(log):
 
 
 def read_loop_gain(table):
-    """Frequency in Hz, loop gain in dB and phase in degrees from the ldo_ac bench's wrdata table."""
+    """Frequency in Hz, loop gain in dB and phase in degrees from the ldo_loop or ldo_ac bench's wrdata table."""
     table = Path(table)
     if not table.is_file():
         raise PlotInputError(f"no loop-gain table at {table}")
@@ -238,11 +238,20 @@ def plot_step(run, out):
     save(plt, figure, out, f"{shown(run)} (make cell-chain)")
 
 
+# The ldo_loop design run combines voltage and current injection; ldo_ac breaks the loop with a
+# voltage source alone, which reads feed-forward as loop gain above the crossover.
+LOOP_BENCHES = {"ldo_loop": "voltage and current injection at the feedback tap",
+                "ldo_ac": "loop broken at the feedback tap"}
+
+
 def plot_loop_gain(run, out):
-    folders = sorted((path for path in (Path(run) / "spec/ldo_ac").glob("tt*") if path.is_dir()),
+    bench = next((name for name in LOOP_BENCHES if (Path(run) / "spec" / name).is_dir()), None)
+    if bench is None:
+        raise PlotInputError(f"no run of {' or '.join(LOOP_BENCHES)} in {Path(run) / 'spec'}")
+    folders = sorted((path for path in (Path(run) / "spec" / bench).glob("tt*") if path.is_dir()),
                      key=lambda path: tt_load(path.name))
     if not folders:
-        raise PlotInputError(f"no tt run of the ldo_ac bench in {Path(run) / 'spec/ldo_ac'}")
+        raise PlotInputError(f"no tt run of the {bench} bench in {Path(run) / 'spec' / bench}")
     curves = {f"{tt_load(folder.name) * 1e6:g} uA": read_ldo_run(folder) for folder in folders}
     plt = pyplot()
     figure, (magnitude, phase) = plt.subplots(2, 1, sharex=True, figsize=(WIDTH_IN, HEIGHT_IN))
@@ -260,9 +269,9 @@ def plot_loop_gain(run, out):
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
     phase.legend(loc="lower left")
-    magnitude.set_title("LDO loop gain at tt, loop broken at the feedback tap (schematic)")
+    magnitude.set_title(f"LDO loop gain at tt, {LOOP_BENCHES[bench]} (schematic)")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    save(plt, figure, out, f"{shown(run)} (make ldo-gain)")
+    save(plt, figure, out, f"{shown(run)} (make {'ldo-loop' if bench == 'ldo_loop' else 'ldo-gain'})")
 
 
 # COMMAND
@@ -270,7 +279,7 @@ def plot_loop_gain(run, out):
 PLOTS = {
     "transfer": (plot_transfer, "build/signoff/agrvernier", "doc/transfer_dnl.png"),
     "step": (plot_step, "build/cell_chain", "doc/cell_chain_step.png"),
-    "loop-gain": (plot_loop_gain, "build/ldo_gain", "doc/ldo_loop_gain.png"),
+    "loop-gain": (plot_loop_gain, "build/ldo_loop", "doc/ldo_loop_gain.png"),
 }
 
 
