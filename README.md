@@ -167,7 +167,8 @@ Design runs outside CI:
 | `make devices` | extraction, then the extracted array's device count and sizes against the schematic (also run by `make test`) |
 | `make layout-picture` | doc/vernier_array_layout.png from the GDS (doc/plot_layout.py) |
 | `make ldo-gain` | the LDO's loop gain at tt at each load, with the curve in each run's folder |
-| `make plots` | the datasheet's curves in doc/ from a sign-off run, the cell-chain runs and the loop-gain run (doc/plots.py) |
+| `make ldo-loop` | the LDO's loop gain from voltage and current injection together, at tt, ss/85 C and ff/-40 C at each load (benches/crossings.toml) |
+| `make plots` | the datasheet's curves in doc/ from a sign-off run, the cell-chain runs and the ldo-loop run (doc/plots.py) |
 | `make cell-chain` | step at codes 0, 7 and 15 on a short chain of cells, at tt and the four crossings of ss and ff with -40 and 85 C, each in build/cell_chain/ |
 | `make array-corners` | T1 and the arrival difference at cell 1's arbiter for a 60 ps interval at the pins, at each corner |
 | `make cell-mismatch` | stage-pair, tap-path and arbiter sigma with each device group's share, at tt and ss/85 C (16 fixed seeds) |
