@@ -107,11 +107,18 @@ def run(deck, workdir, name, expected, minutes=30, cache=None):
     return read_values(run_log(deck, workdir, name, minutes, cache), expected)
 
 
+def circuit_text(deck):
+    """The deck without its title line and comment lines, which ngspice does not read. signoff names
+    the bench in a comment of the netlist it hands over, so that the same circuit run by two benches
+    differs only there."""
+    return "\n".join(line for line in deck.splitlines()[1:] if not line.lstrip().startswith("*"))
+
+
 def deck_key(deck, init, workdir):
     """Hash of the deck, its .spiceinit and the content of every file that either names (models,
     included netlists, the encoder's compiled file), so that a changed file is a new deck."""
     digest = hashlib.sha256()
-    for text in (init, deck):
+    for text in (init, circuit_text(deck)):
         digest.update(text.encode())
         for token in sorted(set(PATH_TOKEN.findall(text))):
             path = Path(workdir) / token

@@ -2027,10 +2027,12 @@ nine. On a patched copy, `signoff sim signoff/agrvernier.toml model_mc --corner 
 sigma 0.86 to 1.08 ps), in 4 min 45 s of wall time alone on the machine.
 
 *Runs read back.* The trim, channel, sweep and supply_step benches each trim the same nominal
-channel at each corner and launch it at the same codes, and every one of those decks is the same
-text. agrvernier/ngspice.py now keeps the log of each clean run under build/ngspice_cache, keyed by
-the deck, its .spiceinit and the content of every file that either names (models, included
-netlists, the encoder's compiled file). A later run of the same deck reads that log and leaves a
+channel at each corner and launch it at the same codes, and those decks differ only in a comment
+line of the netlist that signoff hands over, which names the bench. agrvernier/ngspice.py now keeps
+the log of each clean run under build/ngspice_cache, keyed by the deck without its title and comment
+lines, its .spiceinit and the content of every file that either names (models, included netlists,
+the encoder's compiled file). A first key on the whole text found no deck twice in a CI run, because
+of that comment. A later run of the same deck reads that log and leaves a
 note in its folder naming the run that made it. The first caller holds the deck's lock while it
 runs, so a bench that needs the same deck waits rather than running it twice. A failed run is not
 kept. The model_mc samples do not share their nominal runs, because each sample's header keeps its

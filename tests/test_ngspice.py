@@ -65,6 +65,21 @@ def test_run_reads_back_a_deck_that_has_run(tmp_path):
     assert not (tmp_path / "third" / "cached").exists()
 
 
+def test_run_reads_back_a_deck_that_differs_in_title_and_comments_only(tmp_path):
+    lower = tmp_path / "lower.spice"
+    lower.write_text("r2 b 0 3k\n")
+    deck = DIVIDER.format(lower)
+    cache = tmp_path / "cache"
+    run(deck, tmp_path / "first", "divider", ["half"], cache=cache)
+    retitled = deck.replace("divider\n", "another title\n* a comment\n", 1)
+    assert run(retitled, tmp_path / "second", "divider", ["half"], cache=cache)["half"] == pytest.approx(0.75)
+    assert (tmp_path / "second" / "cached").exists()
+    # A changed element is a new deck
+    changed = deck.replace("r1 a b 1k", "r1 a b 3k")
+    assert run(changed, tmp_path / "third", "divider", ["half"], cache=cache)["half"] == pytest.approx(0.5)
+    assert not (tmp_path / "third" / "cached").exists()
+
+
 def test_run_keeps_no_failed_deck(tmp_path):
     deck = "broken\nv1 a 0 1.0\nr1 a b nosuchvalue\n.control\nop\n.endc\n.end\n"
     cache = tmp_path / "cache"
