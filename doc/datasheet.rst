@@ -116,7 +116,7 @@ The channel, sweep and supply_step benches each run one full-scale conversion at
 cycle after a full-scale conversion, at every corner, and it gives code 15. Conversions run at 1 MHz
 in use. A stop pulse narrower than 200 ps may leave the stop latch unset: 60 ps gives code 7, 16 and
 7 at the centre of code 8 at tt, slow and fast, and 150 ps gives 8 at each (channel bench, extracted
-array, clean-clone CI of 5104d3b).
+array, clean-clone CI of 2f7d527).
 
 Bias code
 ---------
@@ -137,17 +137,17 @@ step T16/16 lies nearest 8 ps.
      - tt, 1.2 V, 27 C
      - 7
      - 7.68 ps
-     - clean-clone CI of 5104d3b
+     - clean-clone CI of 2f7d527
    * - slow
      - ss, 1.08 V, -40 C
      - 10
      - 7.87 ps
-     - clean-clone CI of 5104d3b
+     - clean-clone CI of 2f7d527
    * - fast
      - ff, 1.32 V, 85 C
      - 1
      - 8.18 ps
-     - clean-clone CI of 5104d3b
+     - clean-clone CI of 2f7d527
    * - slow at 85 C
      - ss, 1.08 V, 85 C
      - 8
@@ -190,7 +190,7 @@ Specification
 -------------
 
 Each row is held at the typical, slow and fast corners by `signoff run signoff/agrvernier.toml`. The
-figures are from the clean-clone CI of 5104d3b unless the run column says otherwise. Where a row is
+figures are from the clean-clone CI of 2f7d527 unless the text below says otherwise. Where a row is
 judged at several loads or codes, or over mismatch samples, the worst is given.
 
 .. list-table::
@@ -295,10 +295,10 @@ judged at several loads or codes, or over mismatch samples, the worst is given.
      - extracted array
      - channel
    * - function_mismatch
-     - at most 1 LSB over 5 samples
+     - at most 1 LSB over 5 samples at tt
      - 0 LSB
-     - 0 LSB
-     - 0 LSB
+     -
+     -
      - extracted array
      - channel
    * - fbb_low
@@ -381,9 +381,8 @@ judged at several loads or codes, or over mismatch samples, the worst is given.
 
 "extracted array" means that the bench simulates the whole channel with the array's extracted netlist
 (capacitance only) and the other blocks as schematics with estimated wire loads. The logic rows run
-once, at no corner, and their figures are from `signoff sim signoff/agrvernier.toml logic` and
-`signoff sim signoff/agrvernier.toml flow`. The flow's slacks are 1.795 ns (setup) and 0.462 ns (hold)
-at slow and 3.396 and 0.164 ns at fast, at a 5 ns clock.
+once, at no corner. The flow's slacks are 1.795 ns (setup) and 0.462 ns (hold) at slow and 3.396
+and 0.164 ns at fast, at a 5 ns clock.
 
 The rail droops 36, 30 and 42 mV within a conversion at tt, slow and fast (channel bench), and a
 conversion draws 10.9 pC from the supply through the rail at tt (power bench). The sweep's end-point
@@ -460,6 +459,13 @@ while they shared the machine with CI, so dnl, code_error and function have no f
 
 Curves
 ------
+
+The transfer curve after trim and the DNL of each code at tt, slow and fast, from the sweep bench's
+16 thresholds, each bracketed to 0.05 LSB by conversions of the whole channel (extracted array,
+clean-clone CI of 2f7d527).
+
+.. image:: transfer_dnl.png
+   :width: 80%
 
 The step against the bias code on a short chain of the extracted cell, at tt and the four crossings
 of ss and ff with -40 and 85 C (`make cell-chain`). The step reaches 8 ps between codes 0 and 15 at

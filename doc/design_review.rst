@@ -303,7 +303,7 @@ revised matching plan (RM rows). Each finding is kept below with the run that co
        array, while CI already took 57 to 65 minutes.
      - Time one conversion before and after, and hold the clean-clone CI within 80 minutes.
      - one launch's CPU; clean-clone CI wall time (ci_budget)
-     - one full-scale launch at tt takes 32.6 s of CPU on the 42-device cell against 28.8 s on the 30-device cell (design notes); open: the clean-clone CI of 5104d3b took 140.9 minutes and 845.6 CPU-minutes, over the 80 minutes (ci_budget in signoff/pending)
+     - one full-scale launch at tt takes 32.6 s of CPU on the 42-device cell against 28.8 s on the 30-device cell (design notes); closed on the wall time: the clean-clone CI of 2f7d527 took 72.7 minutes and 447.0 CPU-minutes, within the 80 minutes; the 30 minutes that CI aims at stay open (ci_budget in signoff/pending)
    * - DA4
      - moderate
      - The input paths' 0.4 ns from clear to the pin edge may sit on the slope of the captures'
@@ -356,4 +356,4 @@ revised matching plan (RM rows). Each finding is kept below with the run that co
      - The inl fault's patch no longer applies to the split cell.
      - Rebase it in the same change.
      - the faults check in CI
-     - rebased; half width no longer moved inl past 1 LSB (0.78 and 0.71 LSB at tt), so the fault draws M19 at a quarter of its partner's width (1.36 LSB at tt in one sample); caught by inl in the clean-clone CI of 5104d3b
+     - rebased; half width no longer moved inl past 1 LSB (0.78 and 0.71 LSB at tt), so the fault draws M19 at a quarter of its partner's width (1.36 LSB at tt in one sample); caught by inl in the clean-clone CI of 5104d3b, and by inl_hot (three runs in place of nine) from 2f7d527 on

@@ -21,14 +21,12 @@ forward body bias that this gives trims the step at each corner.
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone of commit 5104d3b (`make test`, which runs `signoff run
+Figures from `bash .ci/run` on a clean clone of commit 2f7d527 (`make test`, which runs `signoff run
 signoff/agrvernier.toml` and `signoff run signoff/vernier_array.toml`). Where a row is judged at
 several loads or codes, or over mismatch samples, the worst of them is given. The array is drawn, and
 every transistor row simulates its extracted netlist (capacitance only); the other blocks are
 schematics with estimated wire loads. The model's rows take their parameters from runs of the drawn
-array and cell and of the edge-capture schematic at each corner (doc/design_notes.rst). The logic
-rows come from `signoff sim signoff/agrvernier.toml logic` and `signoff sim signoff/agrvernier.toml
-flow`. The datasheet for integration, with the bias code for each corner, the area, the timing rules,
+array and cell and of the edge-capture schematic at each corner (doc/design_notes.rst). The datasheet for integration, with the bias code for each corner, the area, the timing rules,
 the crossings and the main curves, is doc/datasheet.rst.
 
 | row | limit | tt | slow | fast | source | bench |
@@ -68,7 +66,11 @@ code 7, 16 and 7 at the centre of code 8 at tt, slow and fast, and 150 ps gives 
 sweep gives an end-point INL with no mismatch of 0.04, 0.09 and 0.04 LSB, within the 0.1 LSB of the
 mismatch budget, and the power bench 10.9 pC from the supply through the rail per conversion at tt. The array's own
 configuration (signoff/vernier_array.toml) passes DRC, LVS, extraction and its fault, and puts T1 on
-the array bench at 0.87, 0.89 and 0.87 LSB at tt, slow and fast at code 7.
+the array bench at 0.87, 0.89 and 0.87 LSB at tt, slow and fast at code 7. The faults check plants
+three faults in copies of the project (a DAC string resistor, caught by fbb_high, an arbiter input
+device at a quarter of its width, caught by inl_hot, and an encoder that takes the highest set bit,
+caught by logic_bench), and catches each. The CI took 72.7 minutes of wall time and 447.0 CPU-minutes
+on eight cores, against the 30 minutes it aims at (signoff/pending, ci_budget).
 
 Design runs outside CI are recorded in doc/design_notes.rst and doc/design_review.rst. The runs on
 one cell were rerun on the drawn 42-device cell, extracted: the step on a short chain of cells reaches
