@@ -2044,6 +2044,18 @@ signoff/agrvernier.toml model_mc --corner tt --samples 2 -j 2`): 105 s for the t
 launch and the nominal parameters, 40 s for the stage-pair chains, 60 s for the 64 arbiters and 97 s
 for the 64 input paths.
 
+*Result.* The clean-clone CI of 2f7d527 (`bash .ci/run`, eight cores, empty HOME, the distribution's
+python3 first on PATH) gave SIGNOFF PASS for agrvernier (23 of 23 row items, faults 3 of 3) and for
+vernier_array, in 72.7 minutes of wall time and 447.0 CPU-minutes (user time), against 140.9 and 845.6
+for 5104d3b. The spec check took 3560 s against 5944 s, and the faults check 717 s against 39.8
+minutes. Every row's figure equals that of 5104d3b to the printed digits. 70 runs of the spec check were
+read back. The command benches' own CPU (cpu_s, which leaves out runs read back), in CPU-minutes:
+channel 106.0, model_mc 96.9, supply_step 84.8, sweep 73.8, model 41.7 and trim 4.2, against 172.2,
+174.3, 142.2, 117.5, 62.8 and 14.2. The runs read back explain the trim bench's drop; the rest of the
+drop in the other benches, whose runs are the same as before, comes from less contention for the
+cores, which was not measured apart. The wall time is within the 80 minutes held for the split cell
+and over the 30 minutes that CI aims at (ci_budget in signoff/pending).
+
 
 The encoder's bench, reset test and flow
 ----------------------------------------
@@ -2106,15 +2118,3 @@ the gain stays below -21 dB at tt, ss/85 C and ff/-40 C at every load, so the ri
 
 The voltage break reads the margin up to 3.6 deg high at the heaviest load. Every figure meets 45 deg
 and the 55 deg design target. The ldo_pm row still judges ldo_ac (ldo_pm_break in signoff/pending).
-
-*Result.* The clean-clone CI of 2f7d527 (`bash .ci/run`, eight cores, empty HOME, the distribution's
-python3 first on PATH) gave SIGNOFF PASS for agrvernier (23 of 23 row items, faults 3 of 3) and for
-vernier_array, in 72.7 minutes of wall time and 447.0 CPU-minutes (user time), against 140.9 and 845.6
-for 5104d3b. The spec check took 3560 s against 5944 s, and the faults check 717 s against 39.8
-minutes. Every row's figure equals that of 5104d3b to the printed digits. 70 runs of the spec check were
-read back. The command benches' own CPU (cpu_s, which leaves out runs read back), in CPU-minutes:
-channel 106.0, model_mc 96.9, supply_step 84.8, sweep 73.8, model 41.7 and trim 4.2, against 172.2,
-174.3, 142.2, 117.5, 62.8 and 14.2. The runs read back explain the trim bench's drop; the rest of the
-drop in the other benches, whose runs are the same as before, comes from less contention for the
-cores, which was not measured apart. The wall time is within the 80 minutes held for the split cell
-and over the 30 minutes that CI aims at (ci_budget in signoff/pending).
