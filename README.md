@@ -156,7 +156,7 @@ The packages go into a virtual environment because a distribution's own python3 
 pip install. `.ci/run` makes the same environment. `make codes` runs its 16 code-centre conversions and
 the three listed conversions side by side, one ngspice thread each, on as many workers as `nproc` gives
 (`make codes JOBS=N` sets the count). On this machine it took 10 min 52 s with its 28 runs one after
-another, and 5 min 4 s with eight workers (26 runs, while two other jobs of two cores each shared the
+another, and 5 min 4 s with eight workers (26 runs, while three other jobs of up to two cores each shared the
 machine). In CI the channel bench keeps one worker, because signoff already runs the benches side by
 side.
 
