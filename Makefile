@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # Crossings of the trim budget: corner and extra settings for signoff sim
 CHAIN_POINTS := "tt" "slow" "slow --at temp=85" "fast --at temp=-40" "fast"
 
-.PHONY: all netlists rtl layout devices layout-picture test signoff codes cell-chain array-corners cell-mismatch capture-mismatch \
+.PHONY: all netlists rtl layout devices layout-picture test signoff codes cell-chain core-corners cell-mismatch capture-mismatch \
 	input-recovery rail-mismatch channel-samples crossings ldo-gain ldo-loop plots clean
 
 all: netlists rtl layout
@@ -39,18 +39,24 @@ build/rtl/vernier_encoder.vvp: rtl/vernier_encoder.sv
 		{ echo "$(IVERILOG) is not Icarus Verilog 13: $$($(IVERILOG) -V 2>&1 | head -n 1)"; exit 1; }
 	$(IVERILOG) -g2012 -o $@ $<
 
-layout: build/layout/vernier_array.gds
+layout: build/layout/vernier_core.gds
 
 build/layout/vernier_array.gds: layout/vernier_array.tcl
 	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
 	@grep -q '^vernier_array: ' build/layout.log || { cat build/layout.log; exit 1; }
 
+# the core places the array's saved cell, so it is drawn after the array
+build/layout/vernier_core.gds: layout/vernier_core.tcl build/layout/vernier_array.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout_core.log 2>&1 || { cat build/layout_core.log; exit 1; }
+	@grep -q '^vernier_core: ' build/layout_core.log || { cat build/layout_core.log; exit 1; }
+
 # every schematic device drawn as a device of its own, with the schematic's size
 devices: netlists layout
-	signoff extract signoff/vernier_array.toml vernier_array
-	python3 -m agrvernier.devices spice/vernier_array.spice --include build/xschem/vernier_cell.spice \
-		--cell vernier_array build/extracted/vernier_array.spice
+	signoff extract signoff/vernier_core.toml vernier_core
+	python3 -m agrvernier.devices spice/vernier_core.spice --include spice/vernier_array.spice \
+		--include build/xschem/vernier_cell.spice --include build/xschem/edge_capture.spice \
+		--include build/xschem/level_shifter.spice --cell vernier_core build/extracted/vernier_core.spice
 
 layout-picture: layout
 	$(PYTHON_EXE) doc/plot_layout.py
@@ -77,8 +83,8 @@ cell-chain: netlists
 		signoff sim $(CONFIG) cell_chain --corner $$point --out build/cell_chain/$$name || exit 1; done
 
 # T1 and the arrival difference at cell 1 against the pin interval, at each corner
-array-corners: netlists
-	@for corner in tt slow fast; do signoff sim $(CONFIG) array --corner $$corner || exit 1; done
+core-corners: netlists
+	@for corner in tt slow fast; do signoff sim $(CONFIG) core --corner $$corner || exit 1; done
 
 # stage-pair, tap-path and arbiter sigma with each device group's share, at tt and ss/85 C
 # (16 fixed seeds; the bench runs four ngspice jobs itself)

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from agrvernier import ngspice
-from agrvernier.channel import FULL_SCALE_PS, Channel, array_node, edge_source
+from agrvernier.channel import FULL_SCALE_PS, Channel, core_node, edge_source
 from agrvernier.measure import TARGET_STEP_PS, MeasurementError, finite
 from agrvernier.model import Parameters
 from agrvernier.sigmas import centring_load
@@ -12,8 +12,9 @@ from agrvernier.trim import search
 
 ROOT = Path(__file__).resolve().parent.parent
 ARRAY = ROOT / "spice" / "vernier_array.spice"
+THERM_LOADS = ROOT / "benches" / "include" / "therm_loads.spice"
 CELL = "vernier_cell"
-ARRAY_CELL = "vernier_array"
+CORE = "vernier_core"
 CAPTURE = "edge_capture"
 CHAIN_CELLS = 8
 ARRAY_CELLS = 16
@@ -49,7 +50,7 @@ class Chain:
 
 # CHAIN FROM THE PINS
 def pins(vdd, rail_v, well_v):
-    """Rail, well and both pins edging together, through the two edge captures."""
+    """Rail, well and both pins edging together."""
     return ["* SUPPLIES",
             f"vrail vddl 0 {rail_v:.5f}",
             f"vwell nwell 0 {well_v:.5f}",
@@ -57,9 +58,11 @@ def pins(vdd, rail_v, well_v):
             "* PINS",
             edge_source("clear", "clear", vdd, [(CLEAR_NS, 0)], initial=1).rstrip(),
             edge_source("start", "start", vdd, [(START_NS, 1)]).rstrip(),
-            edge_source("stop", "stop", vdd, [(START_NS, 1)]).rstrip(),
-            "",
-            "* CAPTURES",
+            edge_source("stop", "stop", vdd, [(START_NS, 1)]).rstrip()]
+
+
+def captures():
+    return ["* CAPTURES",
             f"xstart start clear start_line vddl 0 {CAPTURE}",
             f"xstop stop clear stop_line vddl 0 {CAPTURE}"]
 
@@ -86,16 +89,27 @@ def arrival_lines(cells, line_node, tap_node, end_ns):
     return lines + [".endc", ".end"]
 
 
-def array_deck(header, netlist, vdd, rail_v, well_v):
-    """The drawn array behind the two edge captures, as in the channel."""
+def core_deck(header, netlist, vdd, rail_v, well_v):
+    """The core from the pins as in the channel, its level shifters on vdd into the therm loads.
+
+    With clear high each shifter's cross-coupled pair only holds its state, so the pairs are set with
+    therm low for the operating point."""
     outputs = " ".join(f"q{k}" for k in range(1, ARRAY_CELLS + 1))
-    inverted = " ".join(f"qb{k}" for k in range(1, ARRAY_CELLS + 1))
-    lines = ["Vernier array from the pins", header.rstrip(), netlist.rstrip(), ""]
+    therm = " ".join(f"therm{k}" for k in range(ARRAY_CELLS))
+    lines = ["Vernier core from the pins", header.rstrip(), netlist.rstrip(), ""]
     lines += pins(vdd, rail_v, well_v)
-    lines += ["", "* ARRAY", f"xarray start_line stop_line {outputs} {inverted} vddl nwell 0 {ARRAY_CELL}", ""]
+    lines += ["", "* CORE",
+              f"vvdd vdd 0 {vdd:.4f}",
+              f"xcore start stop clear {outputs} {therm} vddl nwell vdd 0 {CORE}",
+              f".include {THERM_LOADS}"]
+    guesses = []
+    for k in range(1, ARRAY_CELLS + 1):
+        guesses += [f"v({core_node(netlist, 'xcore', f'xshift{k}', 'node_a')})={vdd:.4f}",
+                    f"v({core_node(netlist, 'xcore', f'xshift{k}', 'node_ab')})=0"]
+    lines += [".nodeset " + " ".join(guesses[i:i + 8]) for i in range(0, len(guesses), 8)] + [""]
     end_ns = START_NS + 0.3 + 0.13 * (ARRAY_CELLS + 3)
-    lines += arrival_lines(ARRAY_CELLS, lambda line, k: f"xarray.{line}{k}",
-                           lambda k, tap: array_node(netlist, "xarray", f"xcell{k}", tap), end_ns)
+    lines += arrival_lines(ARRAY_CELLS, lambda line, k: core_node(netlist, "xcore", "xarray", f"{line}{k}"),
+                           lambda k, tap: core_node(netlist, "xcore", "xarray", f"xcell{k}", tap), end_ns)
     return "\n".join(lines) + "\n"
 
 
@@ -107,6 +121,7 @@ def chain_deck(header, netlist, vdd, rail_v, well_v):
     """
     lines = ["Vernier line chain from the pins", header.rstrip(), netlist.rstrip(), ""]
     lines += pins(vdd, rail_v, well_v)
+    lines += ["", *captures()]
     lines += [f"xlead1 start_line start_lead stop_line stop_lead qlead1 qblead1 vddl nwell 0 {CELL}",
               f"xlead2 stop_lead f0 start_lead s0 qlead2 qblead2 vddl nwell 0 {CELL}",
               centring_load(ARRAY.read_text(), "f0"),
@@ -154,8 +169,8 @@ def chain(header, netlist, vdd, rail_v, well_v, workdir, name):
     return line_figures(ngspice.run(deck, workdir / name, name, arrival_names(CHAIN_CELLS)), CHAIN_CELLS)
 
 
-def array(header, netlist, vdd, rail_v, well_v, workdir, name="array"):
-    deck = array_deck(header, netlist, vdd, rail_v, well_v)
+def core(header, netlist, vdd, rail_v, well_v, workdir, name="core"):
+    deck = core_deck(header, netlist, vdd, rail_v, well_v)
     return line_figures(ngspice.run(deck, workdir / name, name, arrival_names(ARRAY_CELLS)), ARRAY_CELLS)
 
 
@@ -219,15 +234,15 @@ def parameters(header, netlist, vdd, rail_v, bias_v, lead_droop_v, droop_v_per_p
     """The model's parameters from the blocks alone, on the rail and well bias a conversion starts from,
     and the step one code either side when asked.
 
-    The stage delays, offset and tap paths come from the drawn array, whose line-start wiring
-    loads the lines as no chain of cells does. The rail's slope and the step's change for one code
-    come from a short chain of the drawn cell, as differences.
+    The stage delays, offset and tap paths come from the core, whose edge captures and line-start
+    wiring drive and load the lines as no chain of cells does. The rail's slope and the step's change
+    for one code come from a short chain of the drawn cell, as differences.
 
     Within a conversion the n-well moves with the rail, so the rail's slope is taken with the forward
     bias held.
     """
     well_v = rail_v - bias_v
-    main = array(header, netlist, vdd, rail_v, well_v, workdir)
+    main = core(header, netlist, vdd, rail_v, well_v, workdir)
     short = chain(header, netlist, vdd, rail_v, well_v, workdir, "chain")
     low_rail = chain(header, netlist, vdd, rail_v - RAIL_STEP_V, well_v - RAIL_STEP_V, workdir, "chain_low_rail")
     steps = {0: main.step_ps}

@@ -18,6 +18,7 @@ SOURCE_OHMS = 50
 TOP = "agrvernier"
 DIRECT = "agrvernier_direct"
 STRING = "xdut.xchan.xbias.xstring"
+CORE = "xdut.xchan.xcore"
 
 # Time step. Trapezoidal integration under truncation-error control with a loose ceiling, checked
 # against a 0.5 ps maximum step on a launch at 128 ps at tt, slow and fast: every arrival difference
@@ -192,8 +193,8 @@ class Channel:
     def defined(self, subcircuit):
         return re.search(rf"^\.subckt\s+{subcircuit}\b", self.corner.netlist, re.I | re.M) is not None
 
-    def array_node(self, cell, node):
-        return "xdut.xchan." + array_node(self.corner.netlist, "xarray", cell, node)
+    def core_node(self, *path):
+        return core_node(self.corner.netlist, CORE, *path)
 
     def nodesets(self, code, therm_high=False, whole=True):
         """Nodesets for the operating point, which otherwise can fall back to a transient one (up to
@@ -239,16 +240,16 @@ class Channel:
         cells = ["xlead1", "xlead2", "xend"] + [f"xcell{k}" for k in range(1, CELLS + 1)]
         for cell in cells:
             for node in ("fm", "na", "nb", "sm", "start_buffer", "stop_buffer"):
-                guesses[self.array_node(cell, node)] = rail
+                guesses[self.core_node("xarray", cell, node)] = rail
         for capture in ("xstart", "xstop"):
             for node in ("setb", "pull"):
-                guesses[f"xdut.xchan.{capture}.{node}"] = rail
+                guesses[self.core_node(capture, node)] = rail
         taps = [rail * (0.935 - 0.01733 * k) for k in range(CELLS)]
         guesses.update(string_nodes(code, taps, vdd))
         guesses["xdut.xchan.xbias.xbuffer.tail"] = 0.37
         for k in range(1, CELLS + 1):
-            guesses[f"xdut.xchan.xshift{k}.node_a"] = 0.0 if therm_high else vdd
-            guesses[f"xdut.xchan.xshift{k}.node_ab"] = vdd if therm_high else 0.0
+            guesses[self.core_node(f"xshift{k}", "node_a")] = 0.0 if therm_high else vdd
+            guesses[self.core_node(f"xshift{k}", "node_ab")] = vdd if therm_high else 0.0
         return guesses
 
     def operating_point(self, code, supply=None):
@@ -276,6 +277,10 @@ class Channel:
                 self.cpu += cpu_seconds() - before
             nodes = ngspice.node_voltages(log)
             if nodes:
+                # ngspice drops a nodeset on a node that is not there without a word
+                unknown = sorted(set(self.reset_state(code, therm_high)) - set(nodes))
+                if unknown:
+                    raise ngspice.SimulationError("nodesets on no node of the channel: " + ", ".join(unknown[:4]))
                 self.nodes[code] = nodes
                 return nodes
             failures.append("no node voltages")
@@ -289,7 +294,7 @@ class Channel:
         therm = " ".join(f"therm{k}" for k in range(CELLS))
         lines = [f"* {title}", self.corner.header.rstrip(), STEP_OPTIONS, extra, self.corner.netlist.rstrip()]
         # A drawn level comes with the netlist, extracted.
-        for level in ("vernier_array", "bias_dac", "agrvernier"):
+        for level in ("vernier_array", "vernier_core", "bias_dac", "agrvernier"):
             if not self.defined(level):
                 lines.append(f".include {ROOT / 'spice' / (level + '.spice')}")
         lines.append(f"xdut vdd_pin 0 vref_pin ibias en clear start stop trim0 trim1 trim2 trim3 {therm} {self.top}")
@@ -364,16 +369,16 @@ class Channel:
         after = min(run.start_ns, run.stop_ns) - 0.05
         for k in range(1, CELLS + 1):
             for line in ("start", "stop"):
-                control.append(f"meas tran {line}{k} when v({self.array_node(f'xcell{k}', line + '_tap')})=0.5 "
-                               f"rise=1 from={after}n")
+                tap = self.core_node("xarray", f"xcell{k}", f"{line}_tap")
+                control.append(f"meas tran {line}{k} when v({tap})=0.5 rise=1 from={after}n")
             control.append(f"let d{k} = (stop{k} - start{k})*1e12")
             control.append(ngspice.report(f"d{k}", None))
             names.append(f"d{k}")
         control.append(f"meas tran rail find v({self.rail}) at={run.start_ns}n")
         control.append(f"meas tran nwell find v(xdut.xchan.nwell) at={run.start_ns}n")
         control.append("let well = rail - nwell")
-        first = self.array_node("xcell1", "start_tap")
-        last = self.array_node(f"xcell{CELLS}", "stop_tap")
+        first = self.core_node("xarray", "xcell1", "start_tap")
+        last = self.core_node("xarray", f"xcell{CELLS}", "stop_tap")
         control.append(f"meas tran rail_first find v({self.rail}) when v({first})=0.5 rise=1 from={after}n")
         control.append(f"meas tran rail_last find v({self.rail}) when v({last})=0.5 rise=1 from={after}n")
         control.append("let lead_droop = rail - rail_first")
@@ -441,14 +446,33 @@ class Channel:
                           values["rail_start"], values["rail_low"])
 
 
-def array_node(netlist, instance, cell, node):
-    """An inner node of one of the array's cells. The extracted array is flat and names a cell's
-    node cell_node; the schematic array, whether the netlist brings it or a deck includes it,
-    instantiates vernier_cell and names it cell.node."""
-    body = re.search(r"^\.subckt\s+vernier_array\b(.*?)^\.ends", netlist, re.I | re.M | re.S)
-    if body and not re.search(r"\svernier_cell\s*$", body.group(1), re.I | re.M):
-        return f"{instance}.{cell}_{node}"
-    return f"{instance}.{cell}.{node}"
+def instantiates(netlist, parent, child):
+    """Whether the netlist's first definition of parent, the one that ngspice keeps, holds an instance
+    of child. A level that the netlist does not define is the schematic that a deck includes, which does."""
+    body = re.search(rf"^\.subckt\s+{parent}\b(.*?)^\.ends", netlist, re.I | re.M | re.S)
+    if not body:
+        if re.search(rf"^\.subckt\s+{parent}\b", netlist, re.I | re.M):
+            raise ngspice.SimulationError(f"{parent} has no .ends")
+        return True
+    for line in re.sub(r"\n\s*\+", " ", body.group(1)).lower().splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("x") and child.lower() in fields[1:]:
+            return True
+    return False
+
+
+def core_node(netlist, instance, *path):
+    """An inner node of vernier_core, given as its schematic's hierarchy below the instance:
+    ("xarray", "xcell3", "fm"), ("xarray", "f3") or ("xstart", "setb").
+
+    An extracted level is flat and joins the hierarchy below it with underscores. The drawn core names
+    these xarray_xcell3_fm, xarray_f3 and xstart_setb, and a drawn array under the schematic core names
+    the first xarray.xcell3_fm."""
+    if not instantiates(netlist, "vernier_core", "vernier_array"):
+        return f"{instance}.{'_'.join(path)}"
+    if path[0] == "xarray" and not instantiates(netlist, "vernier_array", "vernier_cell"):
+        return f"{instance}.xarray.{'_'.join(path[1:])}"
+    return ".".join((instance, *path))
 
 
 def string_nodes(code, taps, vdd):

@@ -1,5 +1,6 @@
 agrvernier supply current with conversions at 1 MHz
 .include $ROOT/spice/vernier_array.spice
+.include $ROOT/spice/vernier_core.spice
 .include $ROOT/spice/bias_dac.spice
 .include $ROOT/spice/agrvernier.spice
 

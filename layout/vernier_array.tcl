@@ -1,6 +1,7 @@
 # Run from the project's root. Magic saves cells under their own names in its working folder, so
 # the script moves into build/layout before it creates any.
 drc off
+source layout/draw.tcl
 file mkdir build/layout
 cd build/layout
 
@@ -48,18 +49,6 @@ set height [expr {$vddl_rail + 0.4}]
 # in row a.
 array set track [list s $vss_rail f [expr {$ntop + 0.65}] b [expr {$pbottom + 0.95}] a [expr {$pbottom + 1.55}]]
 
-proc rect {layer x1 y1 x2 y2} {
-    lassign [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] x1 y1 x2 y2
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc via {cut lower upper x y} {
-    rect $lower [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect $upper [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
 proc line {x y1 y2 {layer m2}} {
     rect $layer [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
 }
@@ -71,14 +60,6 @@ proc up_to_m5 {x y {pads {m3 m4}}} {
     foreach layer $pads {
         rect $layer [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
     }
-}
-
-proc pin {name layer x y index} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
 }
 
 # RAILS, TAPS AND WELLS

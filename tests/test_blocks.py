@@ -1,7 +1,9 @@
 import numpy as np
 import pytest
 
-from agrvernier.blocks import ARBITER_WINDOW_PS, arbiter_offset, arrival_names, line_figures
+from agrvernier.blocks import (ARBITER_WINDOW_PS, THERM_LOADS, arbiter_offset, arrival_names, chain_deck, core_deck,
+                               line_figures)
+from agrvernier.channel import ROOT
 from agrvernier.measure import MeasurementError
 
 CELLS = 8
@@ -73,3 +75,39 @@ def test_arbiter_balance_at_the_window_edge_fails():
         arbiter_offset({"balance": 1e-12})
     with pytest.raises(MeasurementError):
         arbiter_offset({"balance": float("nan"), "lag": 0.0})
+
+
+# CORE DECK
+SCHEMATIC_CORE = (ROOT / "spice" / "vernier_core.spice").read_text()
+DRAWN_ARRAY = (".subckt vernier_array sin fin vddl nwell vss\n"
+               "X1 vddl xcell14_sm s14 nwell sg13_lv_pmos w=4.3u l=0.25u\n.ends\n")
+DRAWN_CORE = (".subckt vernier_core start stop clear vddl nwell vdd vss\n"
+              "X1 vddl xarray_xcell14_sm xarray_s14 nwell sg13_lv_pmos w=4.3u l=0.25u\n.ends\n")
+
+
+@pytest.mark.parametrize("netlist, prefix, joint", [
+    (SCHEMATIC_CORE, "xcore.xarray.", "."),
+    (SCHEMATIC_CORE + DRAWN_ARRAY, "xcore.xarray.", "_"),
+    (DRAWN_CORE, "xcore.xarray_", "_"),
+])
+def test_the_core_deck_drives_the_core_and_finds_its_arrivals(netlist, prefix, joint):
+    deck = core_deck("* tt\n", netlist, 1.2, 1.0, 0.81)
+    therm = " ".join(f"therm{k}" for k in range(16))
+    assert (f"xcore start stop clear q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 {therm} "
+            "vddl nwell vdd 0 vernier_core") in deck.splitlines()
+    assert "vvdd vdd 0 1.2000" in deck and "vrail vddl 0 1.00000" in deck and "vwell nwell 0 0.81000" in deck
+    assert f".include {THERM_LOADS}" in deck
+    assert "edge_capture" not in deck.replace(SCHEMATIC_CORE, "")
+    assert f"meas tran fast0 when v({prefix}f0)=0.5 rise=1" in deck
+    assert f"meas tran slow16 when v({prefix}s16)=0.5 rise=1" in deck
+    assert f"meas tran start_tap3 when v({prefix}xcell3{joint}start_tap)=0.5 rise=1" in deck
+    assert f"meas tran stop_tap16 when v({prefix}xcell16{joint}stop_tap)=0.5 rise=1" in deck
+    shifter = "xcore.xshift16_" if prefix.endswith("_") else "xcore.xshift16."
+    assert f"v({shifter}node_a)=1.2000" in deck and f"v({shifter}node_ab)=0" in deck
+
+
+def test_the_chain_deck_keeps_its_own_captures():
+    deck = chain_deck("* tt\n", "", 1.2, 1.0, 0.81)
+    assert "xstart start clear start_line vddl 0 edge_capture" in deck
+    assert "xstop stop clear stop_line vddl 0 edge_capture" in deck
+    assert "vernier_core" not in deck

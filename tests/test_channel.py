@@ -1,8 +1,12 @@
+from pathlib import Path
+
 import pytest
 
 import numpy as np
 
-from agrvernier.channel import CELLS, STRING, Channel, Corner, edge_points, single, string_nodes
+from agrvernier.channel import (CELLS, ROOT, STRING, Channel, Corner, core_node, edge_points, single,
+                                string_nodes)
+from agrvernier.ngspice import SimulationError
 
 TAPS = [0.935 - 0.01733 * k for k in range(CELLS)]
 
@@ -62,15 +66,79 @@ def test_edges_out_of_order_are_refused():
         edge_points([(1.0, 1), (0.5, 0)])
 
 
-def test_array_node_names_a_flat_drawn_array_and_a_schematic_one(tmp_path):
-    cell = ".subckt vernier_cell fin fout sin sout q qb vddl nwell vss\n.ends\n"
-    drawn = cell + ("* vernier_array, extracted by Magic\n.subckt vernier_array sin fin vddl nwell vss\n"
-                    "X1 vddl xcell14_sm s14 nwell sg13_lv_pmos w=4.3u l=0.25u\n.ends\n")
-    schematic = cell + (".subckt vernier_array sin fin vddl nwell vss\n"
-                        "xcell1 f0 f1 s0 s1 q1 qb1 vddl nwell vss vernier_cell\n.ends\n")
-    for netlist, name in ((cell, "xdut.xchan.xarray.xcell3.fm"), (schematic, "xdut.xchan.xarray.xcell3.fm"),
-                          (drawn, "xdut.xchan.xarray.xcell3_fm")):
-        corner = Corner(1.2, 0.6, 1e-5, "* tt\n", netlist)
-        assert Channel(corner, tmp_path).array_node("xcell3", "fm") == name
-    assert not Channel(Corner(1.2, 0.6, 1e-5, "", ".subckt vernier_array_load a\n.ends\n"),
-                       tmp_path).defined("vernier_array")
+# CORE NODE NAMES
+CELL = ".subckt vernier_cell fin fout sin sout q qb vddl nwell vss\n.ends\n"
+SCHEMATIC_ARRAY = (".subckt vernier_array sin fin vddl nwell vss\n"
+                   "xcell1 f0 f1 s0 s1 q1 qb1 vddl nwell vss vernier_cell\n.ends\n")
+DRAWN_ARRAY = ("* vernier_array, extracted by Magic\n.subckt vernier_array sin fin vddl nwell vss\n"
+               "X1 vddl xcell14_sm s14 nwell sg13_lv_pmos w=4.3u l=0.25u\n.ends\n")
+SCHEMATIC_CORE = (ROOT / "spice" / "vernier_core.spice").read_text()
+DRAWN_CORE = ("* vernier_core, extracted by Magic\n.subckt vernier_core start stop clear vddl nwell vdd vss\n"
+              "X1 vddl xarray_xcell14_sm xarray_s14 nwell sg13_lv_pmos w=4.3u l=0.25u\n"
+              "X2 xstart_setb start xstart_arm vss sg13_lv_nmos w=6u l=0.25u\n.ends\n")
+PATHS = [("xarray", "xcell3", "fm"), ("xarray", "f3"), ("xstart", "setb"), ("xshift1", "node_a")]
+DOTTED = ["xdut.xchan.xcore.xarray.xcell3.fm", "xdut.xchan.xcore.xarray.f3", "xdut.xchan.xcore.xstart.setb",
+          "xdut.xchan.xcore.xshift1.node_a"]
+FLAT_ARRAY = ["xdut.xchan.xcore.xarray.xcell3_fm", "xdut.xchan.xcore.xarray.f3", "xdut.xchan.xcore.xstart.setb",
+              "xdut.xchan.xcore.xshift1.node_a"]
+FLAT_CORE = ["xdut.xchan.xcore.xarray_xcell3_fm", "xdut.xchan.xcore.xarray_f3", "xdut.xchan.xcore.xstart_setb",
+             "xdut.xchan.xcore.xshift1_node_a"]
+
+
+def channel(netlist, folder):
+    return Channel(Corner(1.2, 0.6, 1e-5, "* tt\n", netlist), folder)
+
+
+@pytest.mark.parametrize("netlist, names", [
+    (CELL, DOTTED),                                           # both levels included by the deck
+    (SCHEMATIC_CORE + SCHEMATIC_ARRAY + CELL, DOTTED),
+    (SCHEMATIC_CORE + DRAWN_ARRAY, FLAT_ARRAY),
+    (CELL + DRAWN_ARRAY, FLAT_ARRAY),                         # the deck includes the schematic core
+    (DRAWN_CORE, FLAT_CORE),
+    (DRAWN_CORE + SCHEMATIC_CORE + SCHEMATIC_ARRAY, FLAT_CORE),   # ngspice keeps the first definition
+    (SCHEMATIC_CORE + DRAWN_CORE + SCHEMATIC_ARRAY, DOTTED),
+])
+def test_core_nodes_are_named_as_each_level_comes(tmp_path, netlist, names):
+    assert [channel(netlist, tmp_path).core_node(*path) for path in PATHS] == names
+
+
+def test_a_core_without_its_end_fails():
+    with pytest.raises(SimulationError):
+        core_node(SCHEMATIC_CORE.replace(".ends vernier_core", ""), "xcore", "xstart", "setb")
+
+
+def test_the_reset_state_reaches_every_block_of_the_drawn_core(tmp_path):
+    guesses = channel(DRAWN_CORE, tmp_path).reset_state(7)
+    assert guesses["xdut.xchan.xcore.xarray_xlead1_fm"] == 1.0
+    assert guesses["xdut.xchan.xcore.xarray_xend_stop_buffer"] == 1.0
+    assert guesses["xdut.xchan.xcore.xstop_pull"] == 1.0
+    assert guesses["xdut.xchan.xcore.xshift16_node_a"] == 1.2
+    assert guesses["xdut.xchan.xcore.xshift16_node_ab"] == 0.0
+    inner = [name[len("xdut.xchan.xcore."):] for name in guesses if name.startswith("xdut.xchan.xcore.")]
+    assert len(inner) == 19 * 6 + 2 * 2 + 16 * 2
+    assert not [name for name in inner if "." in name]
+
+
+def test_the_deck_includes_each_level_that_the_netlist_lacks(tmp_path):
+    def included(netlist):
+        deck = channel(netlist, tmp_path).deck(7, single(0.0, 3.0), [], analysis="op")
+        return [Path(line.split()[1]).stem for line in deck.splitlines()
+                if line.startswith(".include") and "/spice/" in line]
+
+    assert included(CELL) == ["vernier_array", "vernier_core", "bias_dac", "agrvernier"]
+    assert included(SCHEMATIC_CORE + SCHEMATIC_ARRAY + CELL) == ["bias_dac", "agrvernier"]
+    assert included(DRAWN_CORE) == ["vernier_array", "bias_dac", "agrvernier"]
+    assert not channel(".subckt vernier_array_load a\n.ends\n", tmp_path).defined("vernier_array")
+
+
+def test_a_reset_state_on_nodes_that_are_not_there_fails(tmp_path, monkeypatch):
+    def settled(names):
+        return "\n".join(f"{name} = 1.000000e+00" for name in names) + "\n"
+
+    state = channel(SCHEMATIC_CORE, tmp_path).reset_state(7)
+    monkeypatch.setattr("agrvernier.channel.ngspice.run_log", lambda *args, **kwargs: settled(state))
+    assert set(channel(SCHEMATIC_CORE, tmp_path).operating_point(7)) == set(state)
+    flat = [name.replace("xcore.xarray.xcell3.", "xcore.xarray.xcell3_") for name in state]
+    monkeypatch.setattr("agrvernier.channel.ngspice.run_log", lambda *args, **kwargs: settled(flat))
+    with pytest.raises(SimulationError, match="xcell3.fm"):
+        channel(SCHEMATIC_CORE, tmp_path).operating_point(7)

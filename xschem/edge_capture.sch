@@ -29,7 +29,6 @@ average the fixed L and W terms;
 their total drive gives out the edge
 of a line stage into the same load
 M13 0.3u: clears the line} 810 110 0 0 0.14 0.14 {}
-T {line wire} 1135 140 0 0 0.14 0.14 {}
 T {M14 1u: clearb settles well
 before the first edge} 100 380 0 0 0.14 0.14 {}
 N -120 60 40 60 {lab=in}
@@ -106,9 +105,7 @@ N 700 120 720 120 {lab=vss}
 N 700 60 820 60 {lab=out}
 N 820 60 940 60 {lab=out}
 N 940 60 1060 60 {lab=out}
-N 1060 60 1120 60 {lab=out}
-N 1120 60 1180 60 {lab=out}
-N 1120 60 1120 120 {lab=out}
+N 1060 60 1180 60 {lab=out}
 N -120 460 -40 460 {lab=clear}
 N 20 370 20 350 {lab=vddl}
 N 20 400 40 400 {lab=vddl}
@@ -169,8 +166,6 @@ C {lab_pin.sym} 1060 -50 0 1 {name=l27 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 1080 0 0 1 {name=l28 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 700 170 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 120 0 1 {name=l30 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1120 150 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1120 180 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 350 0 1 {name=l32 sig_type=std_logic lab=vddl}
