@@ -8,7 +8,7 @@ cd build/layout
 # PULL-UPS
 # The line stages' pull-ups set the step and are re-centred after each extraction. The nwell strip
 # leaves room for slow pull-ups up to 4.8u, and the vddl PMOS row for two stacked fast ones up to 10u.
-set slow_pullup 4.3     ;# XM11, XM30, XM32
+set slow_pullup 4.25    ;# XM11, XM30, XM32
 set fast_pullup 9.0     ;# XM3, XM29, XM31
 if {$slow_pullup > 4.8 || $fast_pullup > 10.0} {error "pull-ups wider than their rows"}
 

@@ -385,7 +385,7 @@ set array_width 345.3
 set array_height 46.07
 set first_cell 41.0           ;# cell 1's origin, after xlead1, the crossing, xlead2 and the skew load
 set cell_pitch 17.9
-set arbiter_y $fast_track     ;# the q and qb drain lines cross the upper channel here
+set arbiter_y 24.75           ;# top of the q and qb drain lines, 0.6 um above the fast line's track
 set q_x 12.115
 set qb_x 10.085
 set axis [expr {($fast_track + $slow_track) / 2}]
@@ -445,7 +445,8 @@ rect m2 [expr {$vddl_x - 0.1}] [lindex $rails 1] [expr {$vddl_x + 0.1}] $array_v
 
 # LEVEL SHIFTERS
 # q and qb climb in metal 4 over the vddl PMOS, where the array cell has no metal 4, straight onto the
-# shifters' input stubs.
+# shifters' input stubs. They leave their drain lines above the fast line's track, because vias under
+# it added 0.1 fF to every fast line node and moved the tt trim code from 7 to 6.
 for {set k 1} {$k <= 16} {incr k} {
     set x [expr {$first_cell + ($k - 1) * $cell_pitch}]
     place level_shifter xshift$k $x $shifter_y

@@ -41,11 +41,11 @@ NMOS load na and nb and slow the race} 670 -490 0 0 0.14 0.14 {}
 T {nb = NAND(stop_tap, na)} 660 280 0 0 0.14 0.14 {}
 T {M9 0.3u: reset pull-up only
 M10, M42 7.5u/0.25u: as M2, M41} -60 1440 0 0 0.14 0.14 {}
-T {M11, M30, M32 4.3u/0.25u in nwell: the
+T {M11, M30, M32 4.25u/0.25u in nwell: the
 body-biased pull-up carries the slow
 delay; L 0.25u for trim gain, three
 devices as M3. Width set on the
-extracted array for code 8 at tt
+extracted core for code 7 at tt
 M12 0.3u: reset pull-down only} 120 1440 0 0 0.14 0.14 {}
 T {na = NAND(start_tap, nb)} 660 1280 0 0 0.14 0.14 {}
 T {q: start reached the cell first} 960 -130 0 0 0.14 0.14 {}
@@ -373,8 +373,8 @@ C {lab_pin.sym} 40 1000 0 1 {name=l36 sig_type=std_logic lab=nwell}
 C {lab_pin.sym} 20 1170 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 40 1120 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 70 1060 0 0 {name=l39 sig_type=std_logic lab=sm}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 1000 0 0 {name=M11 l=0.25u w=4.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 880 0 0 {name=M30 l=0.25u w=4.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 1000 0 0 {name=M11 l=0.25u w=4.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 880 0 0 {name=M30 l=0.25u w=4.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 830 0 1 {name=l71 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 200 880 0 1 {name=l72 sig_type=std_logic lab=nwell}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 1120 0 0 {name=M12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -417,7 +417,7 @@ C {lab_pin.sym} 1040 1120 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -240 0 0 {name=M31 l=0.25u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -290 0 1 {name=l81 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 200 -240 0 1 {name=l82 sig_type=std_logic lab=vddl}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 760 0 0 {name=M32 l=0.25u w=4.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 760 0 0 {name=M32 l=0.25u w=4.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 710 0 1 {name=l83 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 200 760 0 1 {name=l84 sig_type=std_logic lab=nwell}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 240 0 0 {name=M33 l=0.25u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
