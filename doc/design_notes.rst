@@ -2118,3 +2118,105 @@ the gain stays below -21 dB at tt, ss/85 C and ff/-40 C at every load, so the ri
 
 The voltage break reads the margin up to 3.6 deg high at the heaviest load. Every figure meets 45 deg
 and the 55 deg design target. The ldo_pm row still judges ldo_ac (ldo_pm_break in signoff/pending).
+
+
+Timing core layout
+------------------
+
+layout/vernier_core.tcl (`make layout`, after the array) draws the two edge captures and the 16 level
+shifters from the kit's device generators, each schematic instance its own ng=1 device, and places
+them around the array's saved cell. The start capture and the stop capture are one cell, edge_capture
+(18.0 x 15.6 um), placed as drawn and upside down about the axis halfway between the two line tracks,
+so that they are mirror images and share their vss rail on the axis. Each capture's out stands at the
+height of its line's track and runs straight into the array's edge in metal 5, about 3.3 um long. The level
+shifters are one cell, level_shifter (17.9 x 3.43 um), abutted in a row over cells 1 to 16 at the
+array's pitch. Their NMOS lie on their side under a vdd well of their own that starts 2.4 um above the
+array's vddl well. Each arbiter's q and qb climb straight up in metal 4 over the vddl PMOS, where the
+cell has no metal 4, onto the shifter's input stubs. The core is 368.5 x 49.9 um (18,399 um2 as
+signoff counts it, against 15,911 um2 for the array alone). `signoff run signoff/vernier_core.toml`
+passes DRC, LVS and extraction on all five cells, and `make devices` finds 443 NMOS and 482 PMOS of
+the schematic's sizes on both sides.
+
+Both cells passed DRC and LVS alone before the assembly (scratch configurations, not committed), and
+the core passed both on its first build. Failures met on the way to the two cells:
+
+- The capture's gate pads of M11 and M12 stood alone under the minimum metal 1 area (M1.d). They are
+  0.3 x 0.33 um.
+- In the mirrored pair the captures' vss vias came 0.36 um apart across the axis (M2.b, V1.b). They
+  stand 0.3 um above the cell's edge.
+- The shifter's output strap ran 0.21 um beside a gate column for more than 1 um (M1.e). It is 0.24 um away.
+- The shifter's first p+ tie ran the full width, so its implant stood 0.03 um past both sides and the
+  cell drew 17.96 um wide. The tie stops 0.3 um short of each edge, as the array's taps do.
+
+Two design failures followed extraction:
+
+- The first assembly stacked the q and qb vias at the fast line's track, under its metal 5. That added
+  0.06 to 0.1 fF to every fast line node, and the trim at tt (`signoff sim signoff/agrvernier.toml
+  trim --corner tt`) chose code 6, against the locked 7 or 8, with 8.32 ps at code 6 and 7.60 ps at
+  code 7. Moving the vias to the top of the drain lines, 0.6 um above the track, only brought code 7
+  to 7.62 ps.
+- The rest of the loss was not taken apart. As after each extraction before, the slow line's
+  body-biased pull-ups (M11, M30, M32) were re-centred in the schematic and the layout together: at
+  4.25u in place of 4.3u the trim at tt chose code 7 with 7.97 ps (8.70 ps at code 6 and 7.25 ps at
+  code 8).
+
+The extracted core against the parts it replaces, on the core bench at code 7 with 60 ps at the pins
+(`signoff sim CONFIG core`). "Parts" is the extracted array with the schematic captures (with their
+estimated 2 fF on out) and level shifters, run from a scratch configuration that listed only the
+array's layout. Both use the 4.25u cell. The offset is the arrival difference at the two line inputs
+less the pin interval, and its sigma comes from 10 fixed-seed mismatch samples (`--samples 10`), so it
+is known to about 25%:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - T1, parts (ps / LSB)
+     - T1, core (ps / LSB)
+     - offset, no mismatch, parts / core (ps)
+     - offset sigma, parts / core (ps)
+     - T1 sigma, parts / core (ps)
+   * - tt
+     - 7.13 / 0.880
+     - 6.98 / 0.863
+     - 0.30 / 0.31
+     - 0.46 / 0.31
+     - 1.38 / 1.23
+   * - ss, 1.08 V, 85 C
+     - 8.53 / 0.894
+     - 8.27 / 0.868
+     - 0.25 / 0.28
+     - 0.55 / 0.40
+     - 1.72 / 1.52
+
+The core's captures are about 7.5 ps faster from pin to line than the schematic's, and both move
+together, so the offset hardly changes. The 0.3 ps left with no mismatch comes from the array's own
+line-start wiring, where the fast track's input node carries 5.5 fF and the slow track's 6.0 fF. The
+step at code 7 changes by less than 0.02 ps between the two. The lower sigma of the drawn captures lies
+within the spread of ten samples and is not claimed as a gain.
+
+Each level shifter loads its arbiter with its 1.5u/0.13u input gate, as before, and now also with
+the wiring that extraction gives: q8 carries 2.68 fF and qb8 2.79 fF in the core against 0.73 fF each
+in the array alone. Of q8's, 0.87 fF goes to vddl, 0.70 fF to qb8 beside it, 0.47 fF to vss and 0.47
+fF to the arbiter's own inner nodes.
+
+One run of the core bench at tt took 45.4 s of CPU with the extracted core and 43.4 s with the parts
+(both while CI shared the machine).
+
+The model's line figures and its input offset come from the core bench's deck in agrvernier/blocks.py,
+which now instantiates vernier_core from the pins, so they come from the extracted core. The sigma of
+the input offset in the model still comes from the block runs of agrvernier/sigmas.py (the captures'
+schematic and the drawn cell), because 64 instances of the whole core in one deck would be about
+59,000 devices (signoff/pending, core_offset_sigma).
+
+signoff/vernier_core.toml holds the t1 row on the core alone and both layout faults: the slow pull-up
+in the vddl row (tests/faults/slow_pmos_in_rail_well.patch), caught by LVS of the array, and a strip of
+well joining level shifter 16's well to the array's vddl well (tests/faults/shifter_pmos_in_rail_well.patch),
+caught by LVS of the core, which finds vddl and vdd shorted.
+
+*Result.* In the clean-clone CI of 66f2679 (`bash .ci/run`, eight cores, empty HOME), every transistor
+row of signoff/agrvernier.toml simulated the extracted core and all 23 row items passed at every
+corner, with inl at 0.57 to 0.75 LSB and inl_hot at 0.76 to 0.86 LSB over their samples, and the trim
+codes at 7, 10 and 2 at tt, slow and fast. signoff/vernier_core.toml passed DRC, LVS, extraction, its
+t1 row (0.86, 0.88 and 0.84 LSB) and both layout faults. The CI took 71.5 minutes and 427.4
+CPU-minutes.

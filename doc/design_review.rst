@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work, again after the first schematics of vernier_cell,
 edge_capture and level_shifter had been simulated, and twice more once the first channel converted
 (CR and RB rows), then once the array was drawn and the model built (DA rows) and once more on the
-revised matching plan (RM rows). Each finding is kept below with the run that covers it. A status of open means that the covering run does not exist yet or does not pass.
+revised matching plan (RM rows), and once the timing core was drawn whole (TC rows). Each finding is kept below with the run that covers it. A status of open means that the covering run does not exist yet or does not pass.
 
 .. list-table::
    :header-rows: 1
@@ -259,9 +259,9 @@ revised matching plan (RM rows). Each finding is kept below with the run that co
        draws the simulation makes.
      - Each schematic instance is drawn as its own device with no shared diffusion, and the extracted
        netlist is checked to hold the same device count and sizes for each model as the schematic.
-     - make devices (agrvernier/devices.py, run by make test) on the extracted array
-     - drawn array: 267 NMOS and 304 PMOS extracted, equal in count and size to the schematic, and
-       every transistor row simulates the extracted array; the cell mismatch run and the model's sigma
+     - make devices (agrvernier/devices.py, run by make test) on the extracted core
+     - drawn core: 443 NMOS and 482 PMOS extracted, equal in count and size to the schematic, and
+       every transistor row simulates the extracted core; the cell mismatch run and the model's sigma
        (model_mc, 64 or more instances of each block a sample) simulate the extracted cell
    * - RB4
      - moderate
@@ -303,7 +303,7 @@ revised matching plan (RM rows). Each finding is kept below with the run that co
        array, while CI already took 57 to 65 minutes.
      - Time one conversion before and after, and hold the clean-clone CI within 80 minutes.
      - one launch's CPU; clean-clone CI wall time (ci_budget)
-     - one full-scale launch at tt takes 32.6 s of CPU on the 42-device cell against 28.8 s on the 30-device cell (design notes); closed on the wall time: the clean-clone CI of 2f7d527 took 72.7 minutes and 447.0 CPU-minutes, within the 80 minutes; the 30 minutes that CI aims at stay open (ci_budget in signoff/pending)
+     - one full-scale launch at tt takes 32.6 s of CPU on the 42-device cell against 28.8 s on the 30-device cell (design notes); closed on the wall time: the clean-clone CI of 2f7d527 took 72.7 minutes and 447.0 CPU-minutes, and that of 66f2679 with the drawn core 71.5 minutes and 427.4 CPU-minutes, within the 80 minutes; the 30 minutes that CI aims at stay open (ci_budget in signoff/pending)
    * - DA4
      - moderate
      - The input paths' 0.4 ns from clear to the pin edge may sit on the slope of the captures'
@@ -335,7 +335,7 @@ revised matching plan (RM rows). Each finding is kept below with the run that co
      - More gate area on the first gates with the line's drive grown with it, and the arbiter and input
        offset brought down in the same change (budget 0.74, 0.85, 0.5 and 1.0 ps at ss/85 C).
      - model_mc at the slow corner at 85 C and at the three locked corners
-     - first gates' area and the line's drive grown by 1.5, arbiter input NMOS 8u and input PMOS 0.5u; at ss/85 C on the extracted cell 0.69 ps a pair, 0.85 a tap path, 0.65 an arbiter (cell mismatch run) and 1.22 to 1.32 ps of input offset (model_mc); inl and inl_hot within 0.85 LSB in every sample (DA1)
+     - first gates' area and the line's drive grown by 1.5, arbiter input NMOS 8u and input PMOS 0.5u; at ss/85 C on the extracted cell 0.69 ps a pair, 0.85 a tap path, 0.65 an arbiter (cell mismatch run) and 1.16 to 1.41 ps of input offset (model_mc); inl and inl_hot within 0.87 LSB in every sample (clean-clone CI of 66f2679, drawn core; DA1)
    * - RM3
      - moderate
      - The full split adds 14 to 18 devices a cell and would take CI to 84 to 90 minutes.
@@ -357,3 +357,19 @@ revised matching plan (RM rows). Each finding is kept below with the run that co
      - Rebase it in the same change.
      - the faults check in CI
      - rebased; half width no longer moved inl past 1 LSB (0.78 and 0.71 LSB at tt), so the fault draws M19 at a quarter of its partner's width (1.36 LSB at tt in one sample); caught by inl in the clean-clone CI of 5104d3b, and by inl_hot (three runs in place of nine) from 2f7d527 on
+   * - TC1
+     - serious
+     - The core's wiring may move the tt trim off code 7 or 8, as each extraction before did.
+     - Keep the arbiters' risers off the fast line's track, re-centre the slow pull-up width, rerun the
+       trim and the cell chain.
+     - trim (nominal_code); make cell-chain at the five points
+     - the first assembly gave code 6 at tt; with the risers moved and the slow pull-ups at 4.25u the
+       trim at tt gives code 7 at 7.97 ps (doc/design_notes.rst, timing core layout)
+   * - TC2
+     - moderate
+     - The input offset's sigma in the model comes from block runs of the schematic captures, not from
+       the drawn core.
+     - Cut the extracted core's input paths into a deck of many instances.
+     - model_mc
+     - open (signoff/pending, core_offset_sigma); 10 samples of the core bench put the drawn captures'
+       pair sigma at 0.31 and 0.40 ps at tt and ss/85 C, against 0.46 and 0.55 ps on the schematic

@@ -213,7 +213,7 @@ def plot_transfer(run, out):
     errors.legend(loc="lower right")
     errors.set_title("DNL per code, LSB = T16/16")
 
-    figure.suptitle("Conversion sweep on the extracted array")
+    figure.suptitle("Conversion sweep on the extracted core")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(plt, figure, out, f"the sweep bench in {shown(run)}")
 

@@ -14,72 +14,79 @@ forward body bias that this gives trims the step at each corner.
  ibias ─ bias_mirror┼─ nbias ─────►│                          │
  en ────────────────┘              └──┬─────────────┬─────────┘
  trim[3:0] ─► dac_string ─ tap ─► well_buffer ─ nwell (rail - 65..325 mV)
- start ─► edge_capture ─ slow line ─►┌────────────────────────┐  q,qb  level_shifter ─► therm[15:0]
- stop ──► edge_capture ─ fast line ─►│ vernier_array 16 cells │──────► (rail to vdd)  ─► vernier_encoder ─► code[4:0]
- clear ─►(both, reset)               └────────────────────────┘
+         ┌ vernier_core (drawn) ──────────────────────────────────────────────────────────────┐
+ start ─►│ edge_capture ─ slow line ─►┌────────────────────────┐  q,qb  level_shifter      │─► therm[15:0] ─► vernier_encoder ─► code[4:0]
+ stop ──►│ edge_capture ─ fast line ─►│ vernier_array 16 cells │──────► (rail to vdd)      │
+ clear ─►│ (both, reset)              └────────────────────────┘                           │
+         └────────────────────────────────────────────────────────────────────────────────────┘
 ```
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone of commit 2f7d527 (`make test`, which runs `signoff run
-signoff/agrvernier.toml` and `signoff run signoff/vernier_array.toml`). Where a row is judged at
-several loads or codes, or over mismatch samples, the worst of them is given. The array is drawn, and
-every transistor row simulates its extracted netlist (capacitance only); the other blocks are
-schematics with estimated wire loads. The model's rows take their parameters from runs of the drawn
-array and cell and of the edge-capture schematic at each corner (doc/design_notes.rst). The datasheet for integration, with the bias code for each corner, the area, the timing rules,
+Figures from `bash .ci/run` on a clean clone of commit 66f2679 (`make test`, which runs `signoff run
+signoff/agrvernier.toml` and `signoff run signoff/vernier_core.toml`). Where a row is judged at
+several loads or codes, or over mismatch samples, the worst of them is given. The timing core (the two
+edge captures, the array and the 16 level shifters) is drawn as one, and every transistor row
+simulates its extracted netlist (capacitance only); the other blocks are schematics with estimated
+wire loads. The model's rows take their line figures and input offset from runs of the drawn core, and
+their sigmas from runs of the drawn cell and of the edge-capture schematic, at each corner
+(doc/design_notes.rst). The datasheet for integration, with the bias code for each corner, the area, the timing rules,
 the crossings and the main curves, is doc/datasheet.rst.
 
 | row | limit | tt | slow | fast | source | bench |
 |---|---|---|---|---|---|---|
-| step | 6.5 to 9.5 ps after trim | 7.68 ps | 7.87 ps | 8.18 ps | extracted array | trim |
-| dnl | at most 0.6 LSB | 0.03 LSB | 0.08 LSB | 0.05 LSB | extracted array | sweep |
-| inl | at most 1 LSB at 3 sigma | 0.69 LSB | 0.80 LSB | 0.66 LSB | model, sigma from the extracted cell | model_mc |
-| inl_hot | at most 1 LSB at 3 sigma, ss and 1.08 V at 85 C | | 0.82 LSB | | model, sigma from the extracted cell | model_mc |
-| code_error | at most 0.5 LSB | 0.02 LSB | 0.09 LSB | 0.08 LSB | extracted array | supply_step |
-| code_error_direct (stretch) | recorded | 1.06 LSB | 3.41 LSB | 2.46 LSB | extracted array | supply_step |
+| step | 6.5 to 9.5 ps after trim | 7.97 ps | 8.20 ps | 7.85 ps | extracted core | trim |
+| dnl | at most 0.6 LSB | 0.04 LSB | 0.04 LSB | 0.04 LSB | extracted core | sweep |
+| inl | at most 1 LSB at 3 sigma | 0.65 LSB | 0.75 LSB | 0.68 LSB | model, sigma from the extracted cell | model_mc |
+| inl_hot | at most 1 LSB at 3 sigma, ss and 1.08 V at 85 C | | 0.86 LSB | | model, sigma from the extracted cell | model_mc |
+| code_error | at most 0.5 LSB | 0.02 LSB | 0.09 LSB | 0.08 LSB | extracted core | supply_step |
+| code_error_direct (stretch) | recorded | 1.08 LSB | 3.40 LSB | 2.41 LSB | extracted core | supply_step |
 | psrr | at least 20 dB at 10 MHz | 43.2 dB | 34.0 dB | 47.4 dB | schematic | psrr |
 | ldo_pm | at least 45 deg | 69.9 deg | 68.5 deg | 72.1 deg | schematic | ldo_ac |
-| supply_current | at most 80 uA | 50.9 uA | | | extracted array | power |
-| noise (stretch) | at most 0.5 LSB rms | 0.180 LSB | 0.184 LSB | 0.163 LSB | model, estimate from .noise of the extracted cell | model |
-| function_tt | no wrong code at tt | 0 | | | extracted array | channel |
-| function | no wrong code | 0 | 0 | 0 | extracted array | channel |
-| function_mismatch | at most 1 LSB over 5 samples | 0 LSB (samples 0, 0, 0, 0, 0) | | | extracted array | channel |
+| supply_current | at most 80 uA | 50.9 uA | | | extracted core | power |
+| noise (stretch) | at most 0.5 LSB rms | 0.175 LSB | 0.177 LSB | 0.170 LSB | model, estimate from .noise of the extracted cell | model |
+| function_tt | no wrong code at tt | 0 | | | extracted core | channel |
+| function | no wrong code | 0 | 0 | 0 | extracted core | channel |
+| function_mismatch | at most 1 LSB over 5 samples | 0 LSB (samples 0, 0, 0, 0, 0) | | | extracted core | channel |
 | fbb_low | at least 50 mV | 66.8 mV | 71.3 mV | 62.4 mV | schematic | bias |
 | fbb_high | at most 350 mV | 321.4 mV | 322.2 mV | 320.3 mV | schematic | bias |
-| nominal_code | 7 or 8 | 7 | | | extracted array | trim |
+| nominal_code | 7 or 8 | 7 | | | extracted core | trim |
 | well_buffer_pm | at least 45 deg | 89.3 deg | 88.0 deg | 89.7 deg | schematic | bias_ac |
-| startup | at most 10 us | 2.46 us | 2.72 us | 2.17 us | extracted array | startup |
-| rail | 0.97 to 1.03 V | 1.001 V | 0.992 V | 1.005 V | extracted array | startup |
-| startup_fbb | at most 350 mV | 321.4 mV | 322.2 mV | 318.2 mV | extracted array | startup |
-| model_agreement | at most 0.5 LSB | 0 LSB | 0 LSB | 0 LSB | model against the extracted array | model |
+| startup | at most 10 us | 2.46 us | 2.72 us | 2.17 us | extracted core | startup |
+| rail | 0.97 to 1.03 V | 1.001 V | 0.992 V | 1.005 V | extracted core | startup |
+| startup_fbb | at most 350 mV | 321.4 mV | 322.2 mV | 318.2 mV | extracted core | startup |
+| model_agreement | at most 0.5 LSB | 0 LSB | 0 LSB | 0 LSB | model against the extracted core | model |
 | logic_bench | no wrong output | 0 (142 vectors) | | | RTL, Icarus | logic |
 | logic_reset | no unknown output bit after reset | 0 (24 checks) | | | RTL, Icarus | logic |
 | logic_route | no violation after detailed routing | 0 | | | ORFS layout of vernier_encoder | flow |
 | logic_slack | no negative slack at slow and fast, 5% derate | 0.164 ns (hold at fast) | | | ORFS layout of vernier_encoder | flow |
 
-The inl row's samples read 0.62, 0.69 and 0.66 LSB at tt, 0.71, 0.80 and 0.76 at slow and 0.61, 0.66
-and 0.64 at fast, and inl_hot's 0.73, 0.82 and 0.78 LSB. The trim search sets the bias code to 7 at
-tt, 10 at slow and 1 at fast. The channel bench also gives the rail droop within a conversion (36, 30
+The inl row's samples read 0.57, 0.65 and 0.58 LSB at tt, 0.68, 0.75 and 0.67 at slow and 0.60, 0.68
+and 0.63 at fast, and inl_hot's 0.76, 0.86 and 0.77 LSB. The trim search sets the bias code to 7 at
+tt, 10 at slow and 2 at fast. The channel bench also gives the rail droop within a conversion (36, 30
 and 42 mV at tt, slow and fast) and runs one full-scale conversion at the shortest timing at each
 corner, which gives code 15. A stop pulse of 60 ps, narrower than the 200 ps the pins ask for, gives
-code 7, 16 and 7 at the centre of code 8 at tt, slow and fast, and 150 ps gives 8 at each (listed). The
-sweep gives an end-point INL with no mismatch of 0.04, 0.09 and 0.04 LSB, within the 0.1 LSB of the
-mismatch budget, and the power bench 10.9 pC from the supply through the rail per conversion at tt. The array's own
-configuration (signoff/vernier_array.toml) passes DRC, LVS, extraction and its fault, and puts T1 on
-the array bench at 0.87, 0.89 and 0.87 LSB at tt, slow and fast at code 7. The faults check plants
-three faults in copies of the project (a DAC string resistor, caught by fbb_high, an arbiter input
-device at a quarter of its width, caught by inl_hot, and an encoder that takes the highest set bit,
-caught by logic_bench), and catches each. The CI took 72.7 minutes of wall time and 447.0 CPU-minutes
-on eight cores, against the 30 minutes it aims at (signoff/pending, ci_budget).
+code 7, 14 and 7 at the centre of code 8 at tt, slow and fast, and 150 ps gives 8 at each (listed). The
+sweep gives an end-point INL with no mismatch of 0.05, 0.07 and 0.04 LSB, within the 0.1 LSB of the
+mismatch budget, and the power bench 10.9 pC from the supply through the rail per conversion at tt. The core's
+own configuration (signoff/vernier_core.toml) passes DRC, LVS and extraction on the core and its four
+cells, and puts T1 on the core bench, from the pins through the drawn edge captures, at 0.86, 0.88 and
+0.84 LSB at tt, slow and fast at code 7. The faults check plants three faults in copies of the project
+for agrvernier (a DAC string resistor, caught by fbb_high, an arbiter input device at a quarter of its
+width, caught by inl_hot, and an encoder that takes the highest set bit, caught by logic_bench) and
+two in the core's layout (a slow pull-up in the vddl row and a strip of well joining a level shifter's
+well to the rail's, each caught by LVS), and catches each. The CI took 71.5 minutes of wall time and
+427.4 CPU-minutes on eight cores, against the 30 minutes it aims at (signoff/pending, ci_budget).
 
 Design runs outside CI are recorded in doc/design_notes.rst and doc/design_review.rst. The runs on
 one cell were rerun on the drawn 42-device cell, extracted: the step on a short chain of cells reaches
-8 +/- 0.5 ps at tt and the four crossings (`make cell-chain`), the cell's mismatch run gives 0.69 ps a
-stage pair, 0.85 ps a tap path and 0.65 ps an arbiter at ss/85 C (`make cell-mismatch`), and the
-input offset settles within 0.4 ns of clear (`make input-recovery`). Over 30 fixed-seed mismatch
-samples at tt no code centre was off by more than 1 LSB (`make channel-samples`), on the schematic
-array before it was drawn; that run was not repeated on the drawn array. The edge captures' and the
-rail's mismatch runs are on their schematics.
+8 +/- 0.5 ps at tt and the four crossings (`make cell-chain`, with the 4.25u slow pull-ups that the
+drawn core needed), the cell's mismatch run gives 0.69 ps a stage pair, 0.85 ps a tap path and 0.65 ps
+an arbiter at ss/85 C (`make cell-mismatch`, on the cell with 4.3u slow pull-ups), and the input offset
+settles within 0.4 ns of clear (`make input-recovery`). Over 30 fixed-seed mismatch samples at tt no
+code centre was off by more than 1 LSB (`make channel-samples`), on the schematic array before it was
+drawn; that run was not repeated on the drawn core. The rail's mismatch runs are on its schematic, and
+the extracted core is compared with the parts it replaces in doc/design_notes.rst (timing core layout).
 
 ## Pins
 
@@ -131,8 +138,8 @@ Magic, KLayout's Python module (for the layout picture), OpenROAD-flow-scripts u
 Yosys's slang front end (for the encoder's flow), matplotlib (for the datasheet's curves) and the IHP
 SG13G2 PDK under $PDK_ROOT.
 `signoff run signoff/agrvernier.toml` runs every bench at the typical, slow and fast corners and holds
-each figure to its limit. `signoff run signoff/vernier_array.toml` checks the drawn array (DRC, LVS,
-extraction) and holds its T1 on the array bench, extracted, at the same corners. Only a last line of SIGNOFF PASS means
+each figure to its limit. `signoff run signoff/vernier_core.toml` checks the drawn timing core (DRC, LVS,
+extraction) and holds its T1 on the core bench, extracted, at the same corners. Only a last line of SIGNOFF PASS means
 signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every
 row and part not yet built or not yet met, with its reason.
 
@@ -165,14 +172,14 @@ Design runs outside CI:
 | command | what it runs |
 |---|---|
 | `make codes` | the channel bench at tt without mismatch samples |
-| `make layout` | the array's layout in build/layout/ (Magic, layout/vernier_array.tcl) |
-| `make devices` | extraction, then the extracted array's device count and sizes against the schematic (also run by `make test`) |
-| `make layout-picture` | doc/vernier_array_layout.png from the GDS (doc/plot_layout.py) |
+| `make layout` | the array's and then the timing core's layout in build/layout/ (Magic, layout/vernier_array.tcl and layout/vernier_core.tcl) |
+| `make devices` | extraction, then the extracted core's device count and sizes against the schematic (also run by `make test`) |
+| `make layout-picture` | doc/vernier_core_layout.png from the GDS (doc/plot_layout.py) |
 | `make ldo-gain` | the LDO's loop gain at tt at each load, with the curve in each run's folder |
 | `make ldo-loop` | the LDO's loop gain from voltage and current injection together, at tt, ss/85 C and ff/-40 C at each load (benches/crossings.toml) |
 | `make plots` | the datasheet's curves in doc/ from a sign-off run, the cell-chain runs and the ldo-loop run (doc/plots.py) |
 | `make cell-chain` | step at codes 0, 7 and 15 on a short chain of cells, at tt and the four crossings of ss and ff with -40 and 85 C, each in build/cell_chain/ |
-| `make array-corners` | T1 and the arrival difference at cell 1's arbiter for a 60 ps interval at the pins, at each corner |
+| `make core-corners` | T1 and the arrival difference at cell 1's arbiter for a 60 ps interval at the pins, at each corner |
 | `make cell-mismatch` | stage-pair, tap-path and arbiter sigma with each device group's share, at tt and ss/85 C (16 fixed seeds) |
 | `make capture-mismatch` | the two edge captures' output-arrival sigma with each device's share, at tt and ss/85 C |
 | `make input-recovery` | the input offset's sigma against the time from clear falling to the pin edge (0.2 to 2 ns), at slow and ss/85 C |
@@ -188,7 +195,7 @@ Design runs outside CI:
 | xschem/ | leaf schematics |
 | spice/ | the SPICE levels above the leaves |
 | benches/ | ngspice benches, one per row group, and the design runs; benches/include/ holds the parts that several benches share |
-| layout/ | the Magic script that draws the array |
+| layout/ | the Magic scripts that draw the array and the timing core around it |
 | rtl/ | vernier_encoder |
 | flow/ | the encoder's ORFS configuration and constraints |
 | agrvernier/ | deck builder, trim search and measurements for the conversion benches |
