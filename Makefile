@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CHAIN_POINTS := "tt" "slow" "slow --at temp=85" "fast --at temp=-40" "fast"
 
 .PHONY: all netlists rtl layout devices layout-picture test signoff codes cell-chain core-corners cell-mismatch capture-mismatch \
-	input-recovery rail-mismatch channel-samples crossings ldo-gain ldo-loop plots clean
+	input-recovery rail-mismatch channel-samples crossings ldo-loop plots clean
 
 all: netlists rtl layout
 
@@ -111,13 +111,10 @@ rail-mismatch: netlists
 channel-samples: netlists rtl
 	signoff sim $(CONFIG) channel --corner tt --samples 30 -j 6 --out build/channel_samples
 
-# the rail's loop gain at tt at each load of the ldo_pm row, with the curve in each run's loop_gain.txt
-ldo-gain: netlists
-	signoff sim $(CONFIG) ldo_ac --corner tt -j 2 --out build/ldo_gain
-
-# the same from voltage and current injection together, at tt and at ss/85 C and ff/-40 C
+# the rail's loop gain from voltage and current injection at each load of the ldo_pm row, at tt and at
+# ss/85 C and ff/-40 C, with the curve in each run's loop_gain.txt
 ldo-loop: netlists
-	@for corner in tt ss_hot_low ff_cold_high; do signoff sim benches/crossings.toml ldo_loop --corner $$corner \
+	@for corner in tt ss_hot_low ff_cold_high; do signoff sim benches/crossings.toml ldo_ac --corner $$corner \
 		--at iload=0,1e-5,5e-5 -j 2 --out build/ldo_loop$$([ $$corner = tt ] || echo _$$corner) || exit 1; done
 
 # datasheet curves in doc/ from the runs below (matplotlib in build/venv, on PATH as for make codes)

@@ -4,7 +4,7 @@ Each PNG in doc/ that this script writes says so in its footnote, with the run i
 
     python3 doc/plots.py transfer [build/signoff/agrvernier]   doc/transfer_dnl.png, sweep bench
     python3 doc/plots.py step [build/cell_chain]               doc/cell_chain_step.png, make cell-chain
-    python3 doc/plots.py loop-gain [build/ldo_gain]            doc/ldo_loop_gain.png, make ldo-gain
+    python3 doc/plots.py loop-gain [build/ldo_loop]            doc/ldo_loop_gain.png, make ldo-loop
 """
 import argparse
 import math
@@ -103,7 +103,7 @@ def read_chain(log):
 
 
 def read_loop_gain(table):
-    """Frequency in Hz, loop gain in dB and phase in degrees from the ldo_loop or ldo_ac bench's wrdata table."""
+    """Frequency in Hz, loop gain in dB and phase in degrees from the ldo_ac bench's wrdata table."""
     table = Path(table)
     if not table.is_file():
         raise PlotInputError(f"no loop-gain table at {table}")
@@ -238,16 +238,10 @@ def plot_step(run, out):
     save(plt, figure, out, f"{shown(run)} (make cell-chain)")
 
 
-# The ldo_loop design run combines voltage and current injection; ldo_ac breaks the loop with a
-# voltage source alone, which reads feed-forward as loop gain above the crossover.
-LOOP_BENCHES = {"ldo_loop": "voltage and current injection at the feedback tap",
-                "ldo_ac": "loop broken at the feedback tap"}
-
-
 def plot_loop_gain(run, out):
-    bench = next((name for name in LOOP_BENCHES if (Path(run) / "spec" / name).is_dir()), None)
-    if bench is None:
-        raise PlotInputError(f"no run of {' or '.join(LOOP_BENCHES)} in {Path(run) / 'spec'}")
+    bench = "ldo_ac"
+    if not (Path(run) / "spec" / bench).is_dir():
+        raise PlotInputError(f"no run of {bench} in {Path(run) / 'spec'}")
     folders = sorted((path for path in (Path(run) / "spec" / bench).glob("tt*") if path.is_dir()),
                      key=lambda path: tt_load(path.name))
     if not folders:
@@ -269,9 +263,9 @@ def plot_loop_gain(run, out):
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
     phase.legend(loc="lower left")
-    magnitude.set_title(f"LDO loop gain at tt, {LOOP_BENCHES[bench]} (schematic)")
+    magnitude.set_title("LDO loop gain at tt, voltage and current injection at the feedback tap (schematic)")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    save(plt, figure, out, f"{shown(run)} (make {'ldo-loop' if bench == 'ldo_loop' else 'ldo-gain'})")
+    save(plt, figure, out, f"{shown(run)} (make ldo-loop)")
 
 
 # COMMAND
