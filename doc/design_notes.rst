@@ -2117,7 +2117,13 @@ the gain stays below -21 dB at tt, ss/85 C and ff/-40 C at every load, so the ri
      - 59.95 at the worst load
 
 The voltage break reads the margin up to 3.6 deg high at the heaviest load. Every figure meets 45 deg
-and the 55 deg design target. The ldo_pm row still judges ldo_ac (ldo_pm_break in signoff/pending).
+and the 55 deg design target.
+
+*Fix.* ldo_ac, the bench that the ldo_pm row judges, now opens the loop with both injections, and the
+ldo_loop deck folded into it. `signoff sim` of ldo_ac at the three loads gave 67.3, 65.7 and 69.6 deg
+at tt, slow and fast, the lowest at 50 uA each time, and ldo_ac on benches/crossings.toml, as `make
+crossings` runs it, gave 76.9, 56.4, 76.7, 67.3 and 68.1 deg at ss/85 C, ff/-40 C, ff/85 C and the two
+passive crossings (schematic). `make ldo-gain` went with the old deck; `make ldo-loop` now runs ldo_ac.
 
 
 Timing core layout

@@ -44,7 +44,8 @@ revised matching plan (RM rows), and once the timing core was drawn whole (TC ro
      - serious
      - A high-gain OTA leaves the LDO with about 8 degrees of margin, and a pass device in triode loses rejection.
      - Low-gain single-stage OTA, saturated pass device.
-     - ldo_ac and psrr at three loads, every corner and the crossings: margin 60 to 87 deg, rejection
+     - ldo_ac (voltage and current injection) and psrr at three loads, every corner and the crossings:
+       margin 56 to 90 deg, rejection
        30 to 66 dB with the 182 pF rail (schematic); at ss/85 C, 1.08 V and 50 uA the pass device is
        out of saturation (100 mV across it), listed as ldo_rejection_target
      - margin closed on the schematic; saturation open
@@ -64,7 +65,7 @@ revised matching plan (RM rows), and once the timing core was drawn whole (TC ro
      - moderate
      - The pass device drops out at ss, 85 C, 1.08 V.
      - The pass device is sized at that crossing.
-     - ldo_ac and psrr at ss/85 C/1.08 V, outside CI (make crossings): margin 78.8 deg, rejection
+     - ldo_ac and psrr at ss/85 C/1.08 V, outside CI (make crossings): margin 76.9 deg, rejection
        33.9 dB at 50 uA (target 26) with the pass device still out of saturation; supply_step was not
        run at the crossing
      - open

@@ -42,7 +42,7 @@ the crossings and the main curves, is doc/datasheet.rst.
 | code_error | at most 0.5 LSB | 0.02 LSB | 0.09 LSB | 0.08 LSB | extracted core | supply_step |
 | code_error_direct (stretch) | recorded | 1.08 LSB | 3.40 LSB | 2.41 LSB | extracted core | supply_step |
 | psrr | at least 20 dB at 10 MHz | 43.2 dB | 34.0 dB | 47.4 dB | schematic | psrr |
-| ldo_pm | at least 45 deg | 69.9 deg | 68.5 deg | 72.1 deg | schematic | ldo_ac |
+| ldo_pm | at least 45 deg | 67.3 deg | 65.7 deg | 69.6 deg | schematic | ldo_ac |
 | supply_current | at most 80 uA | 50.9 uA | | | extracted core | power |
 | noise (stretch) | at most 0.5 LSB rms | 0.175 LSB | 0.177 LSB | 0.170 LSB | model, estimate from .noise of the extracted cell | model |
 | function_tt | no wrong code at tt | 0 | | | extracted core | channel |
@@ -175,8 +175,7 @@ Design runs outside CI:
 | `make layout` | the array's and then the timing core's layout in build/layout/ (Magic, layout/vernier_array.tcl and layout/vernier_core.tcl) |
 | `make devices` | extraction, then the extracted core's device count and sizes against the schematic (also run by `make test`) |
 | `make layout-picture` | doc/vernier_core_layout.png from the GDS (doc/plot_layout.py) |
-| `make ldo-gain` | the LDO's loop gain at tt at each load, with the curve in each run's folder |
-| `make ldo-loop` | the LDO's loop gain from voltage and current injection together, at tt, ss/85 C and ff/-40 C at each load (benches/crossings.toml) |
+| `make ldo-loop` | the ldo_ac bench (voltage and current injection together) at tt, ss/85 C and ff/-40 C at each load, with the curve in each run's folder (benches/crossings.toml) |
 | `make plots` | the datasheet's curves in doc/ from a sign-off run, the cell-chain runs and the ldo-loop run (doc/plots.py) |
 | `make cell-chain` | step at codes 0, 7 and 15 on a short chain of cells, at tt and the four crossings of ss and ff with -40 and 85 C, each in build/cell_chain/ |
 | `make core-corners` | T1 and the arrival difference at cell 1's arbiter for a 60 ps interval at the pins, at each corner |
