@@ -408,10 +408,9 @@ Crossings run outside CI
 
 These runs hold the rows between the locked corners. The block benches ran with benches/crossings.toml
 (`make crossings`, schematics of the LDO and the well bias), the others with `signoff sim` at the slow
-corner's process and supply at 85 C and the fast corner's at -40 C. The trim ran on the extracted core.
-The model_mc, supply_step and channel runs at the crossings were made on the extracted array with the
-schematic captures and level shifters and the 4.3u slow pull-ups, before the core was drawn, and were
-not repeated.
+corner's process and supply at 85 C and the fast corner's at -40 C, on the extracted core with the
+4.25u slow pull-ups, one ngspice thread a run and no mismatch except in model_mc. The ff 85 C column was
+run for the block benches only.
 
 .. list-table::
    :header-rows: 1
@@ -452,28 +451,40 @@ not repeated.
      - not run
      - 6.5 to 9.5 ps
      - extracted core, signoff sim trim
+   * - sweep, dnl_lsb
+     - 0.045 (LSB 7.87 ps)
+     - 0.047 (LSB 7.88 ps)
+     - not run
+     - at most 0.6
+     - extracted core, signoff sim sweep
    * - model_mc, inl_lsb (3 samples)
-     - 0.73, 0.82, 0.78 (inl_hot in CI)
-     - 0.48, 0.53, 0.51
+     - 0.76, 0.86, 0.77 (inl_hot in CI)
+     - 0.48, 0.53, 0.49
      - not run
      - at most 1
      - model, signoff sim model_mc
    * - supply_step, error_lsb
-     - 0.082
-     - no figure (time-out)
+     - 0.087 (direct 3.13)
+     - 0.089 (direct 2.85)
      - not run
      - at most 0.5
-     - extracted array, signoff sim supply_step
-   * - channel, code centres right
-     - 16 of 16 before time-out
-     - 15 of 16 before time-out
+     - extracted core, signoff sim supply_step
+   * - channel, wrong codes at the 16 centres
+     - 0 (droop 31 mV)
+     - 0 (droop 41 mV)
      - not run
-     - all 16
-     - extracted array, signoff sim channel
+     - 0
+     - extracted core, signoff sim channel
+   * - channel, 60 ps stop pulse at code 8
+     - 12
+     - 7
+     - not run
+     - 8 (a case beyond the pins' 200 ps)
+     - extracted core, signoff sim channel
 
-The sweep, supply_step and channel runs at the two crossings stopped at signoff's 120-minute limit
-while they shared the machine with CI, so dnl, code_error and function have no full figure there
-(signoff/pending, crossings_42).
+Every row holds at both crossings. The channel runs took 724 and 838 s of CPU and the sweep 1126 and
+1424 s, eight runs side by side on the eight cores with nothing else running; the earlier runs that
+stopped at signoff's 120-minute limit had shared the machine with CI at nice 19.
 
 Curves
 ------

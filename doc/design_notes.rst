@@ -2226,3 +2226,12 @@ corner, with inl at 0.57 to 0.75 LSB and inl_hot at 0.76 to 0.86 LSB over their 
 codes at 7, 10 and 2 at tt, slow and fast. signoff/vernier_core.toml passed DRC, LVS, extraction, its
 t1 row (0.86, 0.88 and 0.84 LSB) and both layout faults. The CI took 71.5 minutes and 427.4
 CPU-minutes.
+
+*Crossings on the drawn core.* The sweep, supply_step and channel benches ran once at each crossing on
+the extracted core (`signoff sim signoff/agrvernier.toml BENCH --corner slow --at temp=85 --samples 0`
+and `--corner fast --at temp=-40`), eight runs side by side on the eight cores with nothing else
+running. dnl was 0.045 and 0.047 LSB, code_error 0.087 and 0.089 LSB (direct 3.13 and 2.85 LSB) and the
+channel gave the right code at all 16 centres at both, with trim codes 9 and 4. model_mc at ff/-40 C
+gave 0.48, 0.53 and 0.49 LSB. Each run took 12 to 28 minutes of CPU, so the 120-minute limits met
+before came from sharing the machine with CI at nice 19, not from the benches. The 60 ps stop pulse
+gave code 12 at ss/85 C and 7 at ff/-40 C against 8 (stop_pulse_60ps).

@@ -66,16 +66,17 @@ revised matching plan (RM rows), and once the timing core was drawn whole (TC ro
      - The pass device drops out at ss, 85 C, 1.08 V.
      - The pass device is sized at that crossing.
      - ldo_ac and psrr at ss/85 C/1.08 V, outside CI (make crossings): margin 76.9 deg, rejection
-       33.9 dB at 50 uA (target 26) with the pass device still out of saturation; supply_step was not
-       run at the crossing
+       33.9 dB at 50 uA (target 26) with the pass device still out of saturation; supply_step at the
+       crossing on the extracted core: 0.087 LSB of code error (signoff sim, limit 0.5)
      - open
    * - DR8
      - moderate
      - A short stop pulse leaves the edge latch balanced.
      - Stop pulses of at least 200 ps.
      - channel bench cases at the centre of code 8: 150 ps gives 8 at every corner, 60 ps (a triangle
-       60 ps wide at half level) gives 7, 16 and 7 at tt, slow and fast on the 42-device cell (at slow
-       the stop latch is not set), listed as stop_pulse_60ps
+       60 ps wide at half level) gives 7, 14 and 7 at tt, slow and fast on the extracted core (at slow
+       the stop latch is not reliably set), and 12 and 7 at ss/85 C and ff/-40 C, listed as
+       stop_pulse_60ps
      - 200 ps rule stands; 60 ps case listed
    * - DR9
      - moderate
