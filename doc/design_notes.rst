@@ -1855,6 +1855,13 @@ edges at 1.4 ns and model_mc reads the latch split at 0.5 ns. The planned 0.4 ps
 reach without a larger change, because the first gate's threshold against the line's edge alone gives
 0.70 ps at ss/85 C (cell_mismatch in signoff/pending).
 
+With the 4.25u slow pull-ups that the drawn core needed (`make cell-mismatch` rerun on the extracted
+cell, trimmed codes 7 at tt and 9 at ss/85 C, steps 8.18 and 8.02 ps), a stage pair gives 0.609 and
+0.734 ps, a tap path 0.669 and 0.821 ps and an arbiter 0.527 and 0.650 ps at tt and ss/85 C. At ss/85 C
+the pull-ups' share of a pair rose from 0.456 to 0.489 ps and the first NMOS's from 0.483 to 0.485 ps,
+so the stage pair now sits at 0.734 ps against the 0.74 ps held there (the plan's 0.7), while the tap
+path came down by 0.03 ps.
+
 
 *Step and trim.* The trim at tt lands on code 7 (step 7.74 ps, codes 6, 7 and 8 at 8.43, 7.72 and
 7.01 ps, `signoff sim signoff/agrvernier.toml trim --corner tt`, extracted array), so the slow pull-ups

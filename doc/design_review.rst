@@ -337,7 +337,7 @@ revised matching plan (RM rows), and once the timing core was drawn whole (TC ro
      - More gate area on the first gates with the line's drive grown with it, and the arbiter and input
        offset brought down in the same change (budget 0.74, 0.85, 0.5 and 1.0 ps at ss/85 C).
      - model_mc at the slow corner at 85 C and at the three locked corners
-     - first gates' area and the line's drive grown by 1.5, arbiter input NMOS 8u and input PMOS 0.5u; at ss/85 C on the extracted cell 0.69 ps a pair, 0.85 a tap path, 0.65 an arbiter (cell mismatch run) and 1.16 to 1.41 ps of input offset (model_mc); inl and inl_hot within 0.87 LSB in every sample (clean-clone CI of 66f2679, drawn core; DA1)
+     - first gates' area and the line's drive grown by 1.5, arbiter input NMOS 8u and input PMOS 0.5u; at ss/85 C on the extracted cell with 4.25u slow pull-ups 0.73 ps a pair, 0.82 a tap path, 0.65 an arbiter (cell mismatch run) and 1.16 to 1.41 ps of input offset (model_mc); inl and inl_hot within 0.87 LSB in every sample (clean-clone CI of 66f2679, drawn core; DA1)
    * - RM3
      - moderate
      - The full split adds 14 to 18 devices a cell and would take CI to 84 to 90 minutes.

@@ -81,8 +81,8 @@ well to the rail's, each caught by LVS), and catches each. The CI took 71.5 minu
 Design runs outside CI are recorded in doc/design_notes.rst and doc/design_review.rst. The runs on
 one cell were rerun on the drawn 42-device cell, extracted: the step on a short chain of cells reaches
 8 +/- 0.5 ps at tt and the four crossings (`make cell-chain`, with the 4.25u slow pull-ups that the
-drawn core needed), the cell's mismatch run gives 0.69 ps a stage pair, 0.85 ps a tap path and 0.65 ps
-an arbiter at ss/85 C (`make cell-mismatch`, on the cell with 4.3u slow pull-ups), and the input offset
+drawn core needed), the cell's mismatch run gives 0.73 ps a stage pair, 0.82 ps a tap path and 0.65 ps
+an arbiter at ss/85 C (`make cell-mismatch`, same cell), and the input offset
 settles within 0.4 ns of clear (`make input-recovery`). Over 30 fixed-seed mismatch samples at tt no
 code centre was off by more than 1 LSB (`make channel-samples`), on the schematic array before it was
 drawn; that run was not repeated on the drawn core. The rail's mismatch runs are on its schematic, and
