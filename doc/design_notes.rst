@@ -2234,6 +2234,18 @@ codes at 7, 10 and 2 at tt, slow and fast. signoff/vernier_core.toml passed DRC,
 t1 row (0.86, 0.88 and 0.84 LSB) and both layout faults. The CI took 71.5 minutes and 427.4
 CPU-minutes.
 
+*Result on 25 December.* The clean-clone CI of 1058d43, which differs from 66f2679 in the ldo_ac deck
+(double injection) and in docs only, passed on a new machine (eight cores, AMD EPYC at 2.0 GHz) with
+every figure of both configurations as above to the printed digits, and ldo_pm at 67.3, 65.7 and 69.6
+deg. It took 130.2 minutes of wall time and 822.1 CPU-minutes (user time); the spec check took 6352 s
+against 3403 s, the faults 1288 s against 772 s, and the core's configuration about four minutes. The
+trim's launch deck at tt and code 8 from that run took 66.3 s of CPU alone on one thread and 73 to 79 s
+with eight copies at once, so sharing the cores adds about 15%, and the rest of the rise over 66f2679
+comes from this machine's cores doing the same work more slowly (the launch was not timed on the
+earlier machine, so the factor there is read from the spec check's times, not measured per run). No
+bench was shortened: the 80 minutes held for the drawn core are missed on this machine and stay listed
+(ci_budget).
+
 *Crossings on the drawn core.* The sweep, supply_step and channel benches ran once at each crossing on
 the extracted core (`signoff sim signoff/agrvernier.toml BENCH --corner slow --at temp=85 --samples 0`
 and `--corner fast --at temp=-40`), eight runs side by side on the eight cores with nothing else

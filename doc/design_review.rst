@@ -305,7 +305,7 @@ revised matching plan (RM rows), and once the timing core was drawn whole (TC ro
        array, while CI already took 57 to 65 minutes.
      - Time one conversion before and after, and hold the clean-clone CI within 80 minutes.
      - one launch's CPU; clean-clone CI wall time (ci_budget)
-     - one full-scale launch at tt takes 32.6 s of CPU on the 42-device cell against 28.8 s on the 30-device cell (design notes); closed on the wall time: the clean-clone CI of 2f7d527 took 72.7 minutes and 447.0 CPU-minutes, and that of 66f2679 with the drawn core 71.5 minutes and 427.4 CPU-minutes, within the 80 minutes; the 30 minutes that CI aims at stay open (ci_budget in signoff/pending)
+     - one full-scale launch at tt takes 32.6 s of CPU on the 42-device cell against 28.8 s on the 30-device cell (design notes); closed on the wall time: the clean-clone CI of 2f7d527 took 72.7 minutes and 447.0 CPU-minutes, and that of 66f2679 with the drawn core 71.5 minutes and 427.4 CPU-minutes, within the 80 minutes; open again on the machine of 25 December, where the clean-clone CI of 1058d43, the same benches, took 130.2 minutes and 822.1 CPU-minutes (design notes); the 80 and the 30 minutes stay open (ci_budget in signoff/pending)
    * - DA4
      - moderate
      - The input paths' 0.4 ns from clear to the pin edge may sit on the slope of the captures'
@@ -337,7 +337,7 @@ revised matching plan (RM rows), and once the timing core was drawn whole (TC ro
      - More gate area on the first gates with the line's drive grown with it, and the arbiter and input
        offset brought down in the same change (budget 0.74, 0.85, 0.5 and 1.0 ps at ss/85 C).
      - model_mc at the slow corner at 85 C and at the three locked corners
-     - first gates' area and the line's drive grown by 1.5, arbiter input NMOS 8u and input PMOS 0.5u; at ss/85 C on the extracted cell with 4.25u slow pull-ups 0.73 ps a pair, 0.82 a tap path, 0.65 an arbiter (cell mismatch run) and 1.16 to 1.41 ps of input offset (model_mc); inl and inl_hot within 0.87 LSB in every sample (clean-clone CI of 66f2679, drawn core; DA1)
+     - first gates' area and the line's drive grown by 1.5, arbiter input NMOS 8u and input PMOS 0.5u; at ss/85 C on the extracted cell with 4.25u slow pull-ups 0.73 ps a pair, 0.82 a tap path, 0.65 an arbiter (cell mismatch run) and 1.16 to 1.41 ps of input offset (model_mc); inl and inl_hot within 0.87 LSB in every sample (clean-clone CIs of 66f2679 and 1058d43, drawn core; DA1)
    * - RM3
      - moderate
      - The full split adds 14 to 18 devices a cell and would take CI to 84 to 90 minutes.
