@@ -119,7 +119,7 @@ The channel, sweep and supply_step benches each run one full-scale conversion at
 cycle after a full-scale conversion, at every corner, and it gives code 15. Conversions run at 1 MHz
 in use. A stop pulse narrower than 200 ps may leave the stop latch unset: 60 ps gives code 7, 14 and
 7 at the centre of code 8 at tt, slow and fast, and 150 ps gives 8 at each (channel bench, extracted
-core, clean-clone CI of 1058d43).
+core, clean-clone CI of 8a3a510).
 
 Bias code
 ---------
@@ -140,17 +140,17 @@ step T16/16 lies nearest 8 ps.
      - tt, 1.2 V, 27 C
      - 7
      - 7.97 ps
-     - clean-clone CI of 1058d43
+     - clean-clone CI of 8a3a510
    * - slow
      - ss, 1.08 V, -40 C
      - 10
      - 8.20 ps
-     - clean-clone CI of 1058d43
+     - clean-clone CI of 8a3a510
    * - fast
      - ff, 1.32 V, 85 C
      - 2
      - 7.85 ps
-     - clean-clone CI of 1058d43
+     - clean-clone CI of 8a3a510
    * - slow at 85 C
      - ss, 1.08 V, 85 C
      - 9
@@ -204,7 +204,7 @@ Specification
 -------------
 
 Each row is held at the typical, slow and fast corners by `signoff run signoff/agrvernier.toml`. The
-figures are from the clean-clone CI of 1058d43 unless the text below says otherwise. Where a row is
+figures are from the clean-clone CI of 8a3a510 unless the text below says otherwise. Where a row is
 judged at several loads or codes, or over mismatch samples, the worst is given.
 
 .. list-table::
@@ -491,7 +491,7 @@ Curves
 
 The transfer curve after trim and the DNL of each code at tt, slow and fast, from the sweep bench's
 16 thresholds, each bracketed to 0.05 LSB by conversions of the whole channel (extracted core,
-clean-clone CI of 1058d43).
+clean-clone CI of 8a3a510).
 
 .. image:: transfer_dnl.png
    :width: 80%

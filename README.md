@@ -23,7 +23,7 @@ forward body bias that this gives trims the step at each corner.
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone of commit 1058d43 (`make test`, which runs `signoff run
+Figures from `bash .ci/run` on a clean clone of commit 8a3a510 (`make test`, which runs `signoff run
 signoff/agrvernier.toml` and `signoff run signoff/vernier_core.toml`). Where a row is judged at
 several loads or codes, or over mismatch samples, the worst of them is given. The timing core (the two
 edge captures, the array and the 16 level shifters) is drawn as one, and every transistor row
@@ -75,10 +75,10 @@ cells, and puts T1 on the core bench, from the pins through the drawn edge captu
 for agrvernier (a DAC string resistor, caught by fbb_high, an arbiter input device at a quarter of its
 width, caught by inl_hot, and an encoder that takes the highest set bit, caught by logic_bench) and
 two in the core's layout (a slow pull-up in the vddl row and a strip of well joining a level shifter's
-well to the rail's, each caught by LVS), and catches each. The CI took 130.2 minutes of wall time and
-822.1 CPU-minutes on the eight cores of this machine, over the 80 minutes held for the drawn core and
-the 30 minutes it aims at; the same benches took 71.5 minutes and 427.4 CPU-minutes in the clean-clone
-CI of 66f2679 on the machine of 24 December (signoff/pending, ci_budget).
+well to the rail's, each caught by LVS), and catches each. The CI took 63.2 minutes of wall time and
+380.6 CPU-minutes on the eight cores of this machine, within the 80 minutes held for the drawn core
+and over the 30 minutes and 150 CPU-minutes it aims at (signoff/pending, ci_budget); the same benches
+took 130.2 minutes on the slower machine of 25 December (clean clone of 1058d43).
 
 Design runs outside CI are recorded in doc/design_notes.rst and doc/design_review.rst. The runs on
 one cell were rerun on the drawn 42-device cell, extracted: the step on a short chain of cells reaches
