@@ -76,7 +76,8 @@ for agrvernier (a DAC string resistor, caught by fbb_high, an arbiter input devi
 width, caught by inl_hot, and an encoder that takes the highest set bit, caught by logic_bench) and
 two in the core's layout (a slow pull-up in the vddl row and a strip of well joining a level shifter's
 well to the rail's, each caught by LVS), and catches each. The CI took 63.2 minutes of wall time and
-380.6 CPU-minutes on the eight cores of this machine, within the 80 minutes held for the drawn core
+380.6 CPU-minutes on the eight cores of this machine, and that of 69d84b6 (docs only beyond 8a3a510)
+55.1 minutes and 338.6 CPU-minutes with the same figures, within the 80 minutes held for the drawn core
 and over the 30 minutes and 150 CPU-minutes it aims at (signoff/pending, ci_budget); the same benches
 took 130.2 minutes on the slower machine of 25 December (clean clone of 1058d43).
 
