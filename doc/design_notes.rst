@@ -2247,18 +2247,19 @@ bench was shortened: the 80 minutes held for the drawn core are missed on this m
 (ci_budget).
 
 *Result on a faster machine.* The clean-clone CI of 8a3a510, which differs from 1058d43 in docs only,
-passed on the next machine (eight cores, AMD EPYC at 2.45 GHz, empty HOME, the distribution's python3
+passed on the next machine (eight cores, AMD EPYC, 2.45 GHz as /proc/cpuinfo reports it, empty HOME, the distribution's python3
 first on PATH) with SIGNOFF PASS for both configurations and every figure as above to the printed
 digits, the stop pulses, droops, shortest-timing codes and sweep INL included. It took 63.2 minutes of
 wall time and 380.6 CPU-minutes (user time); the spec check took 3050 s and the faults 672 s. The
 trim's launch deck at tt and code 8 from the trim bench of this checkout took 26.9 s of CPU alone on
 one thread and 26.4 to 32.8 s with eight copies at once, against 66.3 s and 73 to 79 s on the machine
-of 25 December, so the spread of the CI's time over these machines follows the cores' speed, not the
-benches. The clean-clone CI of 69d84b6, which differs from 8a3a510 in these docs only,
+of 25 December: a launch costs 2.5 times less CPU here and the whole CI 2.2 times less (380.6 against
+822.1 CPU-minutes), with the same benches, so most of the spread follows the cores' speed. The clean-clone CI of 69d84b6, which differs from 8a3a510 in these docs only,
 passed on the same machine in 55.1 minutes and 338.6 CPU-minutes (spec check 2641 s, faults 608 s)
 with the same figures. The 80 minutes held for the drawn core are met on this machine; the 30 minutes
 and 150 CPU-minutes that CI aims at are not (ci_budget), and on a machine as slow as that of 25
-December the same CI would again take about 130 minutes.
+December the same CI can be expected to take about 130 minutes again (an estimate from the two runs,
+not a third run).
 
 *Crossings on the drawn core.* The sweep, supply_step and channel benches ran once at each crossing on
 the extracted core (`signoff sim signoff/agrvernier.toml BENCH --corner slow --at temp=85 --samples 0`
