@@ -55,7 +55,7 @@ Pins
    * - en
      - input
      - vdd logic
-     - high turns on the rail and the well bias
+     - high turns on the rail and the well bias, held low until vdd is within 1.08 to 1.32 V
    * - clear
      - input
      - vdd logic
@@ -84,12 +84,14 @@ Pins
 Operation
 ---------
 
-We raise en and wait 10 us for the rail and the well bias to settle. With clear high both edge
-latches are reset, both lines are low and every arbiter rests with both outputs high. The node's
-logic drops clear with start and stop low. The first rising edge on each input sets its latch, which
-holds its line high for the rest of the conversion. therm is read from 5 ns after stop until clear
-rises again. The node's logic then pulses sample for one clk cycle, and code and valid follow on the
-next edge. valid is high for one cycle per sample.
+en must stay low until vdd has reached 1.08 V, because with en high while the supply ramps up slowly
+the forward bias passes 350 mV at the slow corner. We then raise en and wait 10 us for the rail and
+the well bias to settle. With clear high both edge latches are reset, both lines are low and every
+arbiter rests with both outputs high. The node's logic drops clear with start and stop low. The
+first rising edge on each input sets its latch, which holds its line high for the rest of the
+conversion. therm is read from 5 ns after stop until clear rises again. The node's logic then pulses
+sample for one clk cycle, and code and valid follow on the next edge. valid is high for one cycle
+per sample.
 
 The thresholds T1 to T16 are intervals at the pins. Code k covers T(k) to T(k+1) with T0 = 0, so an
 interval below T1 (stop before start included) gives code 0 and an interval beyond T16 gives code 16,
@@ -402,6 +404,13 @@ and 0.164 ns at fast, at a 5 ns clock.
 The rail droops 36, 30 and 42 mV within a conversion at tt, slow and fast (channel bench), and a
 conversion draws 10.9 pC from the supply through the rail at tt (power bench). The sweep's end-point
 INL with no mismatch is 0.05, 0.07 and 0.04 LSB.
+
+The supply_step figures (code_error and code_error_direct) compare conversions on a supply stepped
+by a 100 mV square wave with one on a quiet supply at the corner's value. At tt the wave runs from
+1.15 to 1.25 V, centred on the quiet supply, so the figure leaves out the shift with the supply's
+mean level. At slow and fast, and at their crossings, the wave stays within the supply range, from
+1.08 to 1.18 V and from 1.22 to 1.32 V, so its mean sits 50 mV above the quiet supply at slow
+and 50 mV below it at fast.
 
 Crossings run outside CI
 ------------------------

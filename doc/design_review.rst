@@ -375,3 +375,10 @@ revised matching plan (RM rows), and once the timing core was drawn whole (TC ro
      - model_mc
      - open (signoff/pending, core_offset_sigma); 10 samples of the core bench put the drawn captures'
        pair sigma at 0.31 and 0.40 ps at tt and ss/85 C, against 0.46 and 0.55 ps on the schematic
+   * - TC3
+     - minor
+     - The documents allowed en high during a slow supply ramp, where the forward bias passes 350 mV at
+       slow, and gave code_error without its supply_step conditions.
+     - Datasheet and README say both.
+     - the documents
+     - closed

@@ -61,6 +61,13 @@ the crossings and the main curves, is doc/datasheet.rst.
 | logic_route | no violation after detailed routing | 0 | | | ORFS layout of vernier_encoder | flow |
 | logic_slack | no negative slack at slow and fast, 5% derate | 0.164 ns (hold at fast) | | | ORFS layout of vernier_encoder | flow |
 
+The supply_step figures (code_error and code_error_direct) compare conversions on a supply stepped
+by a 100 mV square wave with one on a quiet supply at the corner's value. At tt the wave runs from
+1.15 to 1.25 V, centred on the quiet supply, so the figure leaves out the shift with the supply's
+mean level. At slow and fast, and at their crossings, the wave stays within the supply range, from
+1.08 to 1.18 V and from 1.22 to 1.32 V, so its mean sits 50 mV above the quiet supply at slow
+and 50 mV below it at fast.
+
 The inl row's samples read 0.57, 0.65 and 0.58 LSB at tt, 0.68, 0.75 and 0.67 at slow and 0.60, 0.68
 and 0.63 at fast, and inl_hot's 0.76, 0.86 and 0.77 LSB. The trim search sets the bias code to 7 at
 tt, 10 at slow and 2 at fast. The channel bench also gives the rail droop within a conversion (36, 30
@@ -98,7 +105,7 @@ the extracted core is compared with the parts it replaces in doc/design_notes.rs
 | vdd, vss | supply | 1.08 to 1.32 V | the node's digital supply |
 | vref | input | 0.5 V | bandgap reference, through up to 10 kohm |
 | ibias | input | 1 uA into the pin | bias current |
-| en | input | vdd logic | high turns on the rail and the well bias |
+| en | input | vdd logic | high turns on the rail and the well bias, held low until vdd is within 1.08 to 1.32 V |
 | clear | input | vdd logic | high resets both edge latches, the lines and every arbiter |
 | start, stop | input | vdd logic, rising edge | request and echo edges; stop stays high for at least 200 ps |
 | trim[3:0] | input | vdd logic, static | bias code |
@@ -107,10 +114,12 @@ the extracted core is compared with the parts it replaces in doc/design_notes.rs
 
 ## Operation
 
-After en rises, the rail and the well bias settle within 10 us. With clear high the edge latches are
-reset, both lines are low and every arbiter rests with both outputs high. The node's logic drops clear
-with start and stop low, and the first rising edge on each input sets its latch, which holds its line
-high for the rest of the conversion. therm is read from 5 ns after stop until clear rises again.
+en must stay low until vdd has reached 1.08 V, because with en high while the supply ramps up slowly
+the forward bias passes 350 mV at the slow corner. After en rises, the rail and the well bias settle
+within 10 us. With clear high the edge latches are reset, both lines are low and every arbiter rests
+with both outputs high. The node's logic drops clear with start and stop low, and the first rising
+edge on each input sets its latch, which holds its line high for the rest of the conversion. therm
+is read from 5 ns after stop until clear rises again.
 
 A conversion draws about 10.9 pC from the supply through the rail at tt (power bench). Part of it is
 drawn while the lines run, which droops the rail by about 36 mV within the conversion (channel bench), and the rest
