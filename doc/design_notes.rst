@@ -118,6 +118,22 @@ then lagged the slowly rising rail by up to 0.5 V. The follower pulled the well 
 the forward bias peaked at 464 mV at 5.5 us (startup_fbb, against 350 mV). With the fast start the
 well's 10 pF to the rail carries it up with the rail, so the soft start was dropped.
 
+Slow supply ramp with en high
+-----------------------------
+
+With en tied to vdd and vdd ramped from 0 to 1.08 V in 3 ms at slow, the forward bias peaked at
+454 mV at code 15 (above 350 mV for 25 us from vdd at 0.73 V), 378 mV with a 1 ms ramp and 357 mV at
+code 10; a 100 us ramp, and tt, fast, ss/85 C and ff/-40 C with the 3 ms ramp, stayed within 325 mV
+at code 15. Between vdd at 0.70 and 0.74 V the LDO leaves its off state and the rail jumps from
+0.14 V to about vdd, while the well buffer pulls the well after it more slowly (0.30 V with the rail
+at 0.65 V): the soft start's mechanism above. The startup bench raises en at 2 us, after a 1 us
+ramp, so it does not meet this case. Fix: en stays low until vdd has reached 1.08 V (datasheet,
+operation). With en raised 1 us after the 3 ms ramp the peak was at most 322 mV at code 15 at all
+five corners, and the rail and the well were within their bands (1% and 5 mV) 1.2 to 4.0 us after
+en. These are scratch runs of the bias mirror, LDO, DAC string and well buffer schematics, wired as
+agrvernier wires them, with 1 pF from the well to the rail and an ideal ibias source that falls away
+within 100 mV of vdd; the deck is not kept.
+
 Trim span of the Vernier cell
 -----------------------------
 

@@ -377,8 +377,8 @@ revised matching plan (RM rows), and once the timing core was drawn whole (TC ro
        pair sigma at 0.31 and 0.40 ps at tt and ss/85 C, against 0.46 and 0.55 ps on the schematic
    * - TC3
      - minor
-     - The documents allowed en high during a slow supply ramp, where the forward bias passes 350 mV at
-       slow, and gave code_error without its supply_step conditions.
-     - Datasheet and README say both.
-     - the documents
+     - en tied to vdd through a 3 ms ramp gave 454 mV of forward bias at slow; code_error's conditions
+       were unstated.
+     - Documents say both.
+     - scratch run, schematics: at most 322 mV with en raised after the ramp, five corners
      - closed
