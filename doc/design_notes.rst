@@ -2275,7 +2275,10 @@ passed on the same machine in 55.1 minutes and 338.6 CPU-minutes (spec check 264
 with the same figures. The 80 minutes held for the drawn core are met on this machine; the 30 minutes
 and 150 CPU-minutes that CI aims at are not (ci_budget), and on a machine as slow as that of 25
 December the same CI can be expected to take about 130 minutes again (an estimate from the two runs,
-not a third run).
+not a third run). The clean-clone CIs of 2e3b020 and c876caa, documents only beyond 59c6993, gave the
+same values.csv on eight cores of the same kind in 64.0 and 84.4 minutes (392.9 and 535.6
+CPU-minutes; spec check 3092 and 4258 s, faults 684 and 732 s), so the wall time of the same benches
+spreads by a third between runs, and the second missed the 80 minutes.
 
 *Crossings on the drawn core.* The sweep, supply_step and channel benches ran once at each crossing on
 the extracted core (`signoff sim signoff/agrvernier.toml BENCH --corner slow --at temp=85 --samples 0`

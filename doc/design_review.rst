@@ -305,7 +305,7 @@ revised matching plan (RM rows), and once the timing core was drawn whole (TC ro
        array, while CI already took 57 to 65 minutes.
      - Time one conversion before and after, and hold the clean-clone CI within 80 minutes.
      - one launch's CPU; clean-clone CI wall time (ci_budget)
-     - one full-scale launch at tt takes 32.6 s of CPU on the 42-device cell against 28.8 s on the 30-device cell (design notes); closed on the wall time: the clean-clone CI of 2f7d527 took 72.7 minutes and 447.0 CPU-minutes, and that of 66f2679 with the drawn core 71.5 minutes and 427.4 CPU-minutes, within the 80 minutes; open again on the machine of 25 December, where the clean-clone CI of 1058d43, the same benches, took 130.2 minutes and 822.1 CPU-minutes; closed again on the next machine, where the clean-clone CI of 8a3a510 (docs only beyond 1058d43) took 63.2 minutes and 380.6 CPU-minutes, and that of 69d84b6 (docs only) 55.1 minutes, within the 80 minutes, and a launch took 26.9 s of CPU against 66.3 s on the machine of 25 December (design notes); the 30 minutes and 150 CPU-minutes that CI aims at stay open (ci_budget in signoff/pending)
+     - one full-scale launch at tt takes 32.6 s of CPU on the 42-device cell against 28.8 s on the 30-device cell (design notes); closed on the wall time: the clean-clone CI of 2f7d527 took 72.7 minutes and 447.0 CPU-minutes, and that of 66f2679 with the drawn core 71.5 minutes and 427.4 CPU-minutes, within the 80 minutes; open again on the machine of 25 December, where the clean-clone CI of 1058d43, the same benches, took 130.2 minutes and 822.1 CPU-minutes; closed again on the next machine, where the clean-clone CI of 8a3a510 (docs only beyond 1058d43) took 63.2 minutes and 380.6 CPU-minutes, and that of 69d84b6 (docs only) 55.1 minutes, within the 80 minutes, and a launch took 26.9 s of CPU against 66.3 s on the machine of 25 December (design notes); the CI of c876caa (documents only) took 84.4 minutes with the same figures, over the 80 again; the 30 minutes and 150 CPU-minutes that CI aims at stay open (ci_budget in signoff/pending)
    * - DA4
      - moderate
      - The input paths' 0.4 ns from clear to the pin edge may sit on the slope of the captures'

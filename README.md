@@ -86,7 +86,9 @@ well to the rail's, each caught by LVS), and catches each. The CI took 63.2 minu
 380.6 CPU-minutes on the eight cores of this machine, and that of 69d84b6 (docs only beyond 8a3a510)
 55.1 minutes and 338.6 CPU-minutes with the same figures, within the 80 minutes held for the drawn core
 and over the 30 minutes and 150 CPU-minutes it aims at (signoff/pending, ci_budget); the same benches
-took 130.2 minutes on the slower machine of 25 December (clean clone of 1058d43).
+took 130.2 minutes on the slower machine of 25 December (clean clone of 1058d43). The CIs of 2e3b020
+and c876caa (documents only) gave the same figures in 64.0 and 84.4 minutes (392.9 and 535.6
+CPU-minutes) on eight cores of the same kind, so the 80 minutes are not held on every run.
 
 Design runs outside CI are recorded in doc/design_notes.rst and doc/design_review.rst. The runs on
 one cell were rerun on the drawn 42-device cell, extracted: the step on a short chain of cells reaches
